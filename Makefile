@@ -1,0 +1,56 @@
+# dualrange_bandgap
+
+PYTHON ?= python3
+SHELL := /bin/bash
+CELLS := bandgap_core bandgap_amp bandgap_startup bandgap_trim bandgap_range
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists schematics check test signoff pending plots clean
+
+all: netlists build/spice/dualrange_bandgap_loop.spice
+	@echo "VREF at typical, default code:"
+	@signoff sim signoff/bandgap.toml operating --corner tt --samples 0 | grep '^operating'
+
+# netlists from the schematics
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(CELLS:%=xschem/%.sch) xschem/poly_load.sym tools/typeout_schematics.py
+	$(PYTHON) tools/typeout_schematics.py --netlist build/xschem
+
+# type the schematics out again from tools/cells.py
+schematics:
+	$(PYTHON) tools/typeout_schematics.py
+
+# top level with a probe at the amplifier output, for the loop bench
+build/spice/dualrange_bandgap_loop.spice: spice/dualrange_bandgap.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt dualrange_bandgap /.subckt dualrange_bandgap_loop /' \
+	    -e 's/^\(xamp vdd vss tap_b tap_a\) gate bias/\1 amp_out bias/' \
+	    -e 's/^\.ends/vprobe gate amp_out dc 0 ac {inject_v}\niprobe 0 gate dc 0 ac {inject_i}\n.ends/' $< > $@
+	@grep -q amp_out $@ || (echo "loop probe not inserted" && rm -f $@ && false)
+
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists build/spice/dualrange_bandgap_loop.spice
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+# drift plot for the documents, from the last sign-off run
+plots:
+	$(PYTHON) tools/plot_drift.py doc/drift.png

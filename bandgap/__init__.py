@@ -1,0 +1,1 @@
+"""Bandgap reference characterization helpers."""

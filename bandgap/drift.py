@@ -1,0 +1,125 @@
+"""Box-method temperature drift."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class SweepError(ValueError):
+    """A temperature sweep that cannot give a trustworthy drift figure."""
+
+
+def read_sweep(path):
+    """Read a sweep file and return (temps_c, volts) as numpy arrays.
+
+    Every data line holds a temperature in °C and an output voltage in volts,
+    separated by whitespace. Blank lines and lines starting with '#' are
+    skipped. Any other line must parse as exactly two finite numbers.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read sweep ({error.strerror})") from error
+
+    temps = []
+    volts = []
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+
+        fields = stripped.split()
+        if len(fields) != 2:
+            raise SweepError(
+                f"{path}:{line_number}: expected 2 columns, found {len(fields)}: {stripped!r}"
+            )
+        try:
+            temp, volt = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise SweepError(f"{path}:{line_number}: not a number pair: {stripped!r}") from None
+        if not (math.isfinite(temp) and math.isfinite(volt)):
+            raise SweepError(f"{path}:{line_number}: non-finite value: {stripped!r}")
+
+        temps.append(temp)
+        volts.append(volt)
+
+    return np.array(temps, dtype=float), np.array(volts, dtype=float)
+
+
+def box_drift_ppm(temps_c, volts, t_min=-40.0, t_max=125.0, t_ref=27.0, max_step=5.0):
+    """Return the box-method temperature coefficient in ppm/°C.
+
+    TC = (Vmax - Vmin) / (Vref * (t_max - t_min)) * 1e6, with Vmax and Vmin
+    taken over every point of the sweep and Vref linearly interpolated at
+    t_ref. The sweep must start at or below t_min, end at or above t_max and
+    have no temperature step wider than max_step. SweepError is raised for a
+    sweep that fails any of these checks, has a repeated voltage between
+    adjacent points, or gives a Vref that is not positive.
+    """
+    temps = np.asarray(temps_c, dtype=float)
+    values = np.asarray(volts, dtype=float)
+
+    # Check shape and values
+    if temps.ndim != 1 or values.ndim != 1:
+        raise SweepError("temperatures and voltages must be one-dimensional")
+    if temps.size != values.size:
+        raise SweepError(f"{temps.size} temperatures but {values.size} voltages")
+    if temps.size < 3:
+        raise SweepError(f"only {temps.size} points, at least 3 are needed")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
+        raise SweepError("sweep contains a non-finite value")
+    if not t_min < t_max:
+        raise SweepError(f"t_min {t_min} must be below t_max {t_max}")
+
+    # Check temperature order and coverage
+    steps = np.diff(temps)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0))
+        raise SweepError(
+            f"temperatures not strictly increasing at point {index + 2} "
+            f"({temps[index]:g} then {temps[index + 1]:g} °C)"
+        )
+    if temps[0] > t_min:
+        raise SweepError(f"sweep starts at {temps[0]:g} °C, above t_min {t_min:g} °C")
+    if temps[-1] < t_max:
+        raise SweepError(f"sweep ends at {temps[-1]:g} °C, below t_max {t_max:g} °C")
+
+    # Allow 1e-9 relative over max_step, because temperatures read back from a
+    # file carry rounding error.
+    limit = max_step * (1.0 + 1e-9)
+    if np.any(steps > limit):
+        index = int(np.argmax(steps > limit))
+        raise SweepError(
+            f"step of {steps[index]:g} °C between {temps[index]:g} and "
+            f"{temps[index + 1]:g} °C exceeds max_step {max_step:g} °C"
+        )
+
+    # Treat an exact repeat as an error, because a simulator that fails to
+    # converge can repeat its last voltage and hide the true extreme.
+    repeats = np.diff(values) == 0
+    if np.any(repeats):
+        index = int(np.argmax(repeats))
+        raise SweepError(
+            f"voltage {values[index]:.10g} V repeated at {temps[index]:g} and "
+            f"{temps[index + 1]:g} °C"
+        )
+
+    # Interpolate the reference voltage
+    if not temps[0] <= t_ref <= temps[-1]:
+        raise SweepError(f"t_ref {t_ref:g} °C lies outside the sweep")
+    v_ref = float(np.interp(t_ref, temps, values))
+    if not v_ref > 0:
+        raise SweepError(f"Vref at {t_ref:g} °C is {v_ref:.10g} V, must be positive")
+
+    return float((values.max() - values.min()) / (v_ref * (t_max - t_min)) * 1e6)
+
+
+def box_drift_from_file(path, **kw):
+    """Read a sweep file and return its box-method drift in ppm/°C."""
+    temps, volts = read_sweep(path)
+    try:
+        return box_drift_ppm(temps, volts, **kw)
+    except SweepError as error:
+        raise SweepError(f"{path}: {error}") from None

@@ -1,0 +1,90 @@
+"""ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines that void a run. A failed operating point falls back to a transient
+# one without an error, so its note counts as a failure too.
+FAILURE = re.compile(
+    r'^(?:.*\berror\b.*|.*\bfatal\b.*|.*aborted.*|.*timestep too small.*|.*singular matrix.*'
+    r'|.*stepping failed.*|.*transient op.*|.*no convergence.*|.* failed!?\s*$)',
+    re.IGNORECASE | re.MULTILINE)
+
+POINT = re.compile(r'^point\s+(\S+)\s*\n\s*vref_end\s*=\s*(\S+)\s*$', re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed something it should not have."""
+
+
+def signoff_paths():
+    """Return the header, netlist and run folder that signoff hands a command bench."""
+    try:
+        return (os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST'],
+                Path(os.environ['SIGNOFF_DIR']))
+    except KeyError as missing:
+        raise SimulationError(f'{missing.args[0]} is not set; run this bench through signoff') from None
+
+
+def deck(header, netlist, range_select, code, control):
+    """Return a deck around the top level with the host chip's pin drivers."""
+    return f"""* {Path(__file__).stem} run
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/dualrange_bandgap.spice
+.param range_select={range_select} code={code}
+.include {ROOT}/benches/pins.inc
+xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
+rrangeh range vdd {{range_select > 0.5 ? 1k : 1e12}}
+rrangel range 0 {{range_select > 0.5 ? 1e12 : 1k}}
+vsupply source 0 pwl(0 0 10u {{vdd}})
+rsupply source vdd 10
+.options num_threads=1
+.control
+{control}
+.endc
+.end
+"""
+
+
+def startup_points(temperatures):
+    """Return control lines that start the reference up at each temperature."""
+    lines = ['set numdgt=12']
+    for temperature in temperatures:
+        lines += [f'option temp={temperature:g}',
+                  'tran 0.5u 300u',
+                  'let vref_end = v(vref)[length(v(vref)) - 1]',
+                  f'echo "point {temperature:g}"',
+                  'print vref_end',
+                  'destroy all']
+    return '\n'.join(lines)
+
+
+def parse_points(output, expected):
+    """Return the (temperature, vref) pairs printed by startup_points."""
+    points = [(float(t), float(v)) for t, v in POINT.findall(output)]
+    temperatures = [t for t, _ in points]
+    if temperatures != [float(t) for t in expected]:
+        raise SimulationError(f'expected points at {list(expected)}, got {temperatures}')
+    return points
+
+
+def run(text, folder, name):
+    """Run one deck in folder and return its output; raise on any failure."""
+    folder = Path(folder)
+    path = folder / f'{name}.sp'
+    path.write_text(text)
+    result = subprocess.run(['ngspice', '-b', str(path)], cwd=folder,
+                            capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    (folder / f'{name}.log').write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f'{name}: ngspice exited with {result.returncode}')
+    failure = FAILURE.search(output)
+    if failure:
+        raise SimulationError(f'{name}: {failure.group(0).strip()}')
+    return output

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Box-method drift after a one-point trim at 27 C."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from bandgap import ngspice
+from bandgap.drift import box_drift_ppm
+from trim_bench import trim
+
+TEMPERATURES = np.arange(-40, 126, 5)
+WINDOWS = {0: (0.970, 1.030), 1: (0.582, 0.618)}
+FAILING_PPM = 1e6
+
+
+def sweep(header, netlist, folder, range_select, code):
+    """Return the temperatures and vref of one range, each point from its own start-up."""
+    control = ngspice.startup_points(TEMPERATURES)
+    text = ngspice.deck(header, netlist, range_select, code, control)
+    output = ngspice.run(text, folder, f'sweep_range{range_select}')
+    points = np.array(ngspice.parse_points(output, TEMPERATURES))
+    np.savetxt(folder / f'sweep_range{range_select}.txt', points, fmt='%.6g',
+               header='temperature_c vref_v')
+    return points[:, 0], points[:, 1]
+
+
+def main():
+    header, netlist, folder = ngspice.signoff_paths()
+    code, _ = trim(header, netlist, folder)
+    print(f'trim_code = {code}')
+
+    for range_select, name in ((0, 'tc_1v0_ppm'), (1, 'tc_0v6_ppm')):
+        temperatures, vref = sweep(header, netlist, folder, range_select, code)
+        low, high = WINDOWS[range_select]
+
+        # A point outside the corner window is a dead or false state, not drift.
+        outside = (vref < low) | (vref > high)
+        if outside.any():
+            print(f'drift: range {range_select} leaves the window at {temperatures[outside]} C',
+                  file=sys.stderr)
+            print(f'{name} = {FAILING_PPM:g}')
+            continue
+
+        tc = box_drift_ppm(temperatures, vref)
+        print(f'drift: range {range_select} code {code} from {vref.min() * 1000:.3f} '
+              f'to {vref.max() * 1000:.3f} mV', file=sys.stderr)
+        print(f'{name} = {tc:.4f}')
+
+
+if __name__ == '__main__':
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        sys.exit(f'drift bench: {failure}')

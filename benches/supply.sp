@@ -1,0 +1,38 @@
+* supply current after start-up
+.include ../spice/dualrange_bandgap.spice
+.param range_select=0 code=17
+.include pins.inc
+xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
+rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}
+rrangel range 0 {range_select > 0.5 ? 1e12 : 1k}
+vsupply source 0 pwl(0 0 10u {vdd})
+rsupply source vdd 10
+.options num_threads=1
+.tran 0.5u 500u
+.control
+run
+
+* average over the last 100 us
+let idd_ua = 1e6
+meas tran idd_avg avg i(vsupply) from=400u to=500u
+meas tran vref_end find v(vref) at=500u
+let idd_ua = -idd_avg*1e6
+
+* reject a dead core, whose current is only the start-up leg's
+let target = 1.0 - 0.4*v(rangesel)[0]
+* widen the window by the trim range away from the default code, and by
+* five sigma of the 15 mV mismatch limit on a mismatch sample
+let window = 0.03
+if abs(v(codesel)[0] - 17) > 0.5
+  let window = window + 0.06
+end
+if v(mismatch)[0] > 0.5
+  let window = window + 0.075
+end
+if abs(vref_end/target - 1) > window
+  echo "vref $&vref_end V is outside the corner window"
+  let idd_ua = 1e6
+end
+print idd_ua
+.endc
+.end

@@ -1,0 +1,83 @@
+Design failures
+===============
+
+Each note gives what went wrong while the first circuit was designed, why, and what was changed. The
+figures come from single ngspice runs of the schematic at the corner named.
+
+Start-up current into the tap
+-----------------------------
+
+The first start-up compared the sense voltage with tap_a through an NMOS whose source sat on tap_a. Its
+release current then flowed into the tap for good, and 20 nA on R1/4 moves the output by tens of
+millivolts. The comparator now touches tap_a only with a PMOS gate.
+
+Mirror gate at ground at ss, 1.62 V
+-----------------------------------
+
+With pfet_01v8 mirror units the amplifier had to pull the mirror gate to 16 mV at ss, -40 C, so its
+output stage left saturation and VREF fell by 20 mV at the cold end. The mirror and cascodes are
+pfet_01v8_lvt, which puts the gate near 0.6 V there.
+
+Mirror units in triode
+----------------------
+
+Units of W/L 0.25 ran with 0.45 V of overdrive and only 0.3 V across them, so the output leg changed
+its current with the supply and PSRR stayed near 35 dB. Units of W = L = 8 um run at 0.16 V of
+overdrive.
+
+Ground-referenced output stage
+------------------------------
+
+An NMOS common-source second stage holds the mirror gate to ground above the dominant pole, so every
+leg's Vsg moves with vdd and PSRR at 1 kHz rests on the loop gain alone. The generic poly of R1 adds
+about 6.6 pF at each end of each half, which puts the tap poles near 100 kHz, so the loop cannot cross
+at the 1 MHz that this path needs. The amplifier now ends in a PMOS common-source stage whose source is
+vdd (a symmetric OTA first stage drives it), so the gate follows vdd above the dominant pole, and the
+loop crosses near 55 kHz.
+
+Local positive loop through the amplifier bias
+----------------------------------------------
+
+The second-stage sink is mirrored from the bias leg, which the mirror gate itself drives. A lower gate
+raises the bias current, and the sink then pulls the gate lower still. Above the main loop's crossing
+this local loop had a gain above one, which showed as a flat loop gain up to 1 MHz and, without a
+filter, as oscillation. The sink's gate is fed through a 4 Mohm, 7 pF filter.
+
+Trim switches and supply rejection
+----------------------------------
+
+At ss, -40 C the trim switches had 0.1 V of overdrive, and their gates follow the pins, which are high
+at the supply level. R_on then moved with vdd, and PSRR at the default code fell to 28 dB. The switches
+are 100 um wide with their bodies on s5 (an isolated p-well), so the body effect is gone.
+
+Amplifier offset
+----------------
+
+The kit gives pfet_01v8_lvt 10.9 mV um of threshold mismatch, twice that of pfet_01v8. With a 200 um2
+pair and undegenerated mirrors in the symmetric OTA, VREF spread from 880 to 1085 mV over 30 samples.
+The pair is now 1600 um2 a side, the NMOS mirrors are degenerated with 150 kohm, and the PMOS mirror is
+a strong-inversion stack of L = 40 um.
+
+Starved cascodes
+----------------
+
+A cascode bias derived from the bias-leg current goes to vdd minus a threshold while the core is off,
+so the cascodes cut legs A and B off while the uncascoded sense leg still conducted. The start-up saw
+current and released into a false state. A resistor from the mirror gate to the cascode bias fixed the
+start-up but drew a current that rises as the gate falls, a positive feedback that made the loop gain
+negative at DC. The cascode bias now comes from a native NMOS follower of the gate, which draws no
+current from it, and the sense leg is cascoded like legs A and B.
+
+Operating point at ff, 125 C
+----------------------------
+
+ngspice failed gmin and source stepping at ff, 125 C and fell back to a transient operating point with
+vref at 0.89 V and no error. The .ac, .noise and loop benches seed the gate and the taps with .nodeset,
+and every bench still checks vref against the corner window.
+
+Replica diode wired as an off device
+------------------------------------
+
+The start-up's replica PMOS had its gate on its source, so it never conducted and the sense node
+floated. The comparator then released as soon as any current flowed. The replica is now diode
+connected.

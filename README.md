@@ -1,0 +1,174 @@
+# godrift-dualrange-bandgap
+
+A curvature-corrected, current-mode (Banba) bandgap reference in SKY130 for an automotive
+sensor-interface chip. It delivers a trimmed 1.000 V or 0.600 V on one unbuffered pin, chosen by the
+`range` pin, from a 1.62 to 1.98 V supply over -40 to 125 C, and draws about 14 uA.
+
+Each CTAT resistor is a res_high_po strip in parallel with a res_generic_po strip. The generic poly has
+the larger temperature coefficient, so the CTAT gain falls with temperature and its product with V_BE
+cancels most of the T ln T bow of V_BE. Each CTAT resistor is split at its midpoint and the amplifier
+senses the two taps, which keeps its PMOS input pair saturated at 1.62 V, slow and cold.
+
+This is the first circuit: every block is on transistors and every row of the specification has a
+bench, but the core is not drawn yet and several rows are still open (see Results).
+
+## Block diagram
+
+```
+              +------------ gate <-------------+------------------+
+              v                                |                  |
+     +-----------------+  tap_b -> inp  +-----+--------+   +-----+----------+
+     | bandgap_core    |--------------->| bandgap_amp  |   | bandgap_startup|
+     | mirror legs,    |  tap_a -> inn  | 3-stage,     |   | pulls gate low |
+     | cascodes        |--------------->| output stage |   | until Q1 takes |
+     | Q1, Q2 (8)      |-- bias ------->| on vdd       |   | its share      |
+     | R1A, R1B split  |                +--------------+   |                |
+     | R0 + trim       |-- sense ----------------------->|                |
+     |                 |-- tap_a ----------------------->|                |
+     | output string   |                                  +----------------+
+     |                 | s0..s5    +--------------+
+     |                 |---------->| bandgap_trim |<-- trim4..trim0
+     |                 |           +--------------+
+     |                 | out_1v0, out_0v6   +---------------+
+     |                 |------------------->| bandgap_range |--> vref (10 pF)
+     +-----------------+                    +-------^-------+
+                                                    range
+```
+
+Every cell also connects to vdd and vss. The top level `spice/dualrange_bandgap.spice` is
+hand-written SPICE. The five leaf cells are xschem schematics in `xschem/`, typed out by
+`tools/typeout_schematics.py` from the device tables in `tools/cells.py`, which carry the reason for
+every size. Edit the tables and run `make schematics` to type the schematics out again.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | substrate and pnp collectors |
+| vref | output | 1.000 V with range low, 0.600 V with range high; unbuffered, for a 10 pF load with no DC load |
+| range | input | selects the 0.600 V tap when high |
+| trim4..trim0 | input | binary trim of the PTAT resistor, about 3.7 mV a step at the 1.000 V range. The default code is 10001 (17), which centres the untrimmed typical value: code 00000 gives 56 mV less and code 11111 57 mV more |
+
+The pins are static CMOS levels. The benches drive each through 1 kohm from the supply node or ground,
+so a high pin carries the supply ripple.
+
+## Results
+
+All figures come from `signoff run signoff/bandgap.toml` and `signoff run
+signoff/bandgap_crossings.toml` on the schematic (xschem netlists with junction areas and estimated
+wire and poly loads, no extracted layout), at the corners of the specification: tt (1.8 V, 27 C),
+ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 125 C). Where a
+row has both ranges the worse is given unless both are listed.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| vref_1v0_typical | 990 to 1010 mV | 999.7 | | | met |
+| vref_0v6_typical | 594 to 606 mV | 599.8 | | | met |
+| vref_1v0_corners | 970 to 1030 mV | 999.7 | 986.3 | 1003.0 | met |
+| vref_0v6_corners | 582 to 618 mV | 599.8 | 591.8 | 601.8 | met |
+| drift_1v0 | at most 30 ppm/C | 6.0 | 51.5 | 8.3 | pending |
+| drift_0v6 | at most 30 ppm/C | 6.0 | 51.5 | 8.3 | pending |
+| drift_1v0_typical_stretch | at most 12 ppm/C | 6.0 | | | met (stretch) |
+| drift_0v6_typical_stretch | at most 12 ppm/C | 6.0 | | | met (stretch) |
+| sigma_1v0 | at most 15 mV | 14.7 (30 samples) | | | met |
+| trimmed_1v0 | -2.5 to 2.5 mV | -1.7 to 2.0 (30 samples) | | | met |
+| trimmed_0v6 | -2.5 to 2.5 mV | -1.0 to 1.6 (30 samples) | | | met |
+| supply_current | at most 18 uA | 13.8 | | | met |
+| psrr_1khz | at least 45 dB | 45.8 / 50.3 | 44.2 / 48.7 | 47.3 / 51.8 | pending |
+| phase_margin | at least 50 deg | 58.1 | 54.9 | 62.3 | met |
+| startup | at most 200 us | 99.6 | 114.5 | 90.3 | met |
+| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.67 / 1.60 | 2.49 / 1.47 | 5.35 / 1.78 | missed (stretch) |
+| model_agreement | at most 1.5 mV | | | | pending, not built |
+
+PSRR and noise are given as 1.000 V range / 0.600 V range. The start-up figure is the 10 us ramp;
+with a 1 ms ramp the output is inside 1 % before the ramp ends at every corner. The noise figure at
+ff_hot on the 1.000 V range is twice what the other corners and the 0.600 V range suggest, and is not
+explained yet.
+
+Rows of the project's own, from the same runs:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 106.3 us worst | met |
+| psrr_1khz_code31 (all trim switches on) | at least 45 dB | 40.4 dB at ss_cold, 44.7 dB at tt, 46.1 dB at ff_hot | pending |
+| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 4.2 to 90.8, 14 samples over | pending |
+| drift_1v0_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 67.3 and 23.9 | pending |
+| drift_0v6_crossed | at most 30 ppm/C | 67.2 and 23.9 | pending |
+
+Every open item, and the parts not built yet (the core's layout and its analog configuration, the
+model, the second circuit fault, the layout fault and the datasheet), are listed with their reasons in
+`signoff/pending`, which `make check` prints.
+
+`doc/drift.png` shows the trimmed output against temperature at the three corners, plotted by
+`tools/plot_drift.py` from the drift bench's sweeps of the sign-off run.
+
+## Building and checking
+
+You need the chip machine's tools on PATH: ngspice, xschem and `signoff`, with the SKY130 PDK in
+`$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at every corner and
+mismatch sample and holds each figure to the specification. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the schematics with xschem and prints VREF on both ranges at typical |
+| `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make schematics` | types the schematics out again from `tools/cells.py` |
+| `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
+
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. A full check takes about
+ten minutes on eight cores.
+
+## Benches
+
+| Bench | Kind | Prints |
+|---|---|---|
+| operating | deck: start-up on a 10 us ramp, range low, then high while running | vref_1v0_mv, vref_0v6_mv |
+| supply | deck: average supply current after start-up | idd_ua |
+| psrr | deck: .ac on the supply source | psrr_db at 1 kHz |
+| loop | deck: loop gain at the amplifier output by double injection (Middlebrook) | pm_deg |
+| startup | deck: supply ramp of ramp_us through 10 ohm | settle_us |
+| noise | deck: .noise at vref | density_uv at 1 kHz |
+| trim | command (`benches/trim_bench.py`): trim-code search at 27 C on the 1.000 V range, both ranges checked with that code | error_1v0_mv, error_0v6_mv |
+| drift | command (`benches/drift_bench.py`): the same trim, then one start-up every 5 C from -40 to 125 C on both ranges, box method | tc_1v0_ppm, tc_0v6_ppm |
+
+The trim search (`bandgap/trim.py`) and the box-method drift (`bandgap/drift.py`) are product code
+with their own tests in `tests/`. A bench must not pass a dead core. Every deck checks vref against
+the corner window where it takes its figure (widened by the trim range at another code and by five
+sigma of the mismatch limit on a mismatch sample) and prints a failing figure otherwise. Figures start
+from failing values. The .ac, .noise and loop benches reach their operating point by a transient
+start-up from zero (`optran`), which the sign-off tool notes as a transient fallback. The command
+benches exit non-zero on a failed run, a missing or repeated point and a fallback to a transient
+operating point.
+
+The planted fault `tests/faults/swapped_inputs.patch` swaps the amplifier's inputs in a copy, and the
+sign-off run checks that vref_1v0_typical then fails.
+
+## Checks run outside CI
+
+- Each bench once at tt on a copy without the start-up cell: operating printed 0.15 mV, supply
+  1e6 uA, psrr 0 dB (the raw rejection of the dead point was 69 dB), loop found no crossing and voided
+  the run, noise 1e6, startup 1e6 us, trim an error of -1000 mV and drift 1e6 ppm/C. Every one fails.
+- The start-up on 192 cases (three corners at -40, 27 and 125 C, 10 us and 1 ms ramps, both ranges,
+  0.2 and 0.5 us time steps, and the 30 samples at tt) settled inside 200 us in every case, with the
+  two time steps agreeing within 3.5 us.
+- Not run yet: the drift at ss_cold with codes 00000 and 11111 for the trim switches' on-resistance,
+  and the benches at the crossings other than drift.
+
+## Design notes
+
+The generic share of each R1 half is about 0.4 of its conductance (777 kohm of res_generic_po at
+2 um beside 503 kohm of res_high_po at 2.85 um). A full cancellation of the bow at tt needs about
+0.5, but the CTAT gain error at the res corners grows with the share, and a 2 um generic strip halves
+the poly CD term of a 1 um strip at four times the area. The estimated substrate capacitance of the
+generic strips (about 6.6 pF at each end of each half) is in the schematic, and it sets the loop's
+crossing near 55 kHz.
+
+Failures met during the design, with their causes and fixes, are in `doc/failures.rst`. The review of
+the plan and the test or run that covers each finding are in `doc/design_review.rst`.
+
+## Repository
+
+`tools/`, `xschem/`, `spice/`, `benches/`, `bandgap/`, `signoff/` and `tests/` hold the sources.
+Nothing under `build/` is committed.
