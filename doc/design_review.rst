@@ -16,8 +16,8 @@ low for a stretch row. Where the run is not built yet, the table says so.
      - Fix, or reason for none
      - Test or run
    * - DR1
-     - Loop polarity: with tap_a on the non-inverting input the loop latches at zero current or with
-       the gate at ground, because node B moves about three times as far as node A.
+     - Loop polarity: with tap_a on the non-inverting input the feedback is positive, because node B
+       moves about three times as far as node A, and the loop leaves its operating point.
      - high
      - tap_b drives the non-inverting input in the top level.
      - The planted fault that swaps the inputs must fail vref_1v0_typical. The loop bench prints a
@@ -77,7 +77,7 @@ low for a stretch row. Where the run is not built yet, the table says so.
    * - DR10
      - With code 10000 as default the trim range is off centre.
      - medium
-     - Default code 10001 centres the typical value, 56 mV down and 57 mV up.
+     - Default code 10001 centres the typical value, 56 mV down and 57 mV up (operating bench at tt, schematic).
      - trimmed_1v0 and trimmed_0v6 on the 30 samples.
    * - DR11
      - Each tap sits on R1/4 and reaches the output 17 to 20 times over, about 1.3 uV/rtHz.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives what went wrong while the first circuit was designed, why, and what was changed. The
-figures come from single ngspice runs of the schematic at the corner named.
+figures come from ngspice runs of the circuit as it stood at the time, at the corner named, not from
+the committed schematic.
 
 Start-up current into the tap
 -----------------------------
@@ -81,3 +82,17 @@ Replica diode wired as an off device
 The start-up's replica PMOS had its gate on its source, so it never conducted and the sense node
 floated. The comparator then released as soon as any current flowed. The replica is now diode
 connected.
+
+Start-up limit cycle
+--------------------
+
+With a comparator that released at once, the start-up and the loop fell into a limit cycle on some
+mismatch samples and at ff, -40 C, and the outcome changed with the simulator's time step. Three things
+combined: tap_a lags node A by about a microsecond, so a fast pull-down tripped the comparator before
+Q1 conducted; the Miller capacitor dragged the amplifier's internal node down with the gate, so after
+release the output stage drove the gate back up while the filtered sink was still weak; and the
+comparator's diode node held its charge for milliseconds, which left the pull-down half on. Capacitors
+added inside the start-up loop made it oscillate with the main loop. The start-up now uses a matched
+comparator with a fixed reference current and a gain stage, and it steers a 0.8 pF kick node up or down
+at about 18 mV/us, so the release fades in over tens of microseconds and the amplifier takes over
+smoothly. Its pull-down sinks two to three times what the amplifier can source.

@@ -48,7 +48,7 @@ every size. Edit the tables and run `make schematics` to type the schematics out
 | vss | ground | substrate and pnp collectors |
 | vref | output | 1.000 V with range low, 0.600 V with range high; unbuffered, for a 10 pF load with no DC load |
 | range | input | selects the 0.600 V tap when high |
-| trim4..trim0 | input | binary trim of the PTAT resistor, about 3.7 mV a step at the 1.000 V range. The default code is 10001 (17), which centres the untrimmed typical value: code 00000 gives 56 mV less and code 11111 57 mV more |
+| trim4..trim0 | input | binary trim of the PTAT resistor, about 3.7 mV a step at the 1.000 V range. The default code is 10001 (17), which centres the untrimmed typical value: code 00000 gives 56 mV less and code 11111 57 mV more (operating bench at tt, schematic) |
 
 The pins are static CMOS levels. The benches drive each through 1 kohm from the supply node or ground,
 so a high pin carries the supply ripple.
@@ -117,8 +117,8 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make schematics` | types the schematics out again from `tools/cells.py` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. A full check takes about
-ten minutes on eight cores.
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. A full check took four
+minutes on eight cores.
 
 ## Benches
 
@@ -141,6 +141,11 @@ from failing values. The .ac, .noise and loop benches reach their operating poin
 start-up from zero (`optran`), which the sign-off tool notes as a transient fallback. The command
 benches exit non-zero on a failed run, a missing or repeated point and a fallback to a transient
 operating point.
+
+One test case is a listed miss: `test_parabola_file` in `tests/test_drift.py` is marked as an
+expected failure, because a parabola centred on 42.5 C and sampled every 5 C has two equal adjacent
+values, which the repeat rule rejects as a stalled simulator. The same curve with its vertex at 41 C is
+checked exactly.
 
 The planted fault `tests/faults/swapped_inputs.patch` swaps the amplifier's inputs in a copy, and the
 sign-off run checks that vref_1v0_typical then fails.
