@@ -117,8 +117,8 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make schematics` | types the schematics out again from `tools/cells.py` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. A full check took four
-minutes on eight cores.
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. A full check took four to
+five minutes on eight cores.
 
 ## Benches
 
