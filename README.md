@@ -170,7 +170,8 @@ the poly CD term of a 1 um strip at four times the area. The estimated substrate
 generic strips (about 6.6 pF at each end of each half) is in the schematic, and it sets the loop's
 crossing near 55 kHz.
 
-The trim switches sit in an isolated p-well tied to s5, so they have no body effect. The trim cell's
+The trim switches sit in an isolated p-well tied to s5, so they see at most the few millivolts across
+the trim segments as body bias. The trim cell's
 vss port therefore reaches only the substrate.
 
 Failures met during the design, with their causes and fixes, are in `doc/failures.rst`. The review of
