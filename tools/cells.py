@@ -107,11 +107,6 @@ for leg, top, tap in (('A', 'a', 'tap_a'), ('B', 'b', 'tap_b')):
                lambda name, p, m: generic_po(name, p, m, R1_GENERIC_W, R1_GENERIC_L,
                                              'generic share 0.4 of the half; 2.5 um leaves the poly CD '
                                              'term at -0.08 % and sigma of the half near 0.02 %'))
-        for end, net in (('P', plus), ('M', minus)):
-            if net != 'vss':
-                core.append(poly_load(f'CP{leg}{half}{end}', net, R1_GENERIC_W,
-                                      R1_GENERIC_STRIPS * R1_GENERIC_L / 2,
-                                      'estimated substrate load of half the generic strips'))
 
 
 def unit(name, plus, minus, reason):
@@ -132,12 +127,6 @@ string[STRING_STRIPS - STRING_TAP] = 'out_0v6'
 for index in range(STRING_STRIPS):
     core.append(unit(f'RS{index + 1}', string[index], string[index + 1],
                      f'string unit, {STRING_STRIPS} set 1.000 V at the leg current'))
-
-# wire loads
-for net, cap_ff in (('gate', 80), ('vcasc', 40), ('a', 40), ('b', 40), ('tap_a', 40),
-                    ('tap_b', 40), ('out_1v0', 60), ('out_0v6', 40)):
-    core.append(poly_load(f'CW_{net.upper()}', net, 10, round(cap_ff / 1.06, 1),
-                          f'estimated wire load, {cap_ff} fF'))
 
 # amplifier
 
