@@ -6,10 +6,14 @@ CELLS := bandgap_core bandgap_amp bandgap_startup bandgap_trim bandgap_range
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/bandgap_core.gds
+STRIPS := build/extracted/bandgap_core_strips.spice
 
-.PHONY: all netlists schematics check test signoff pending plots clean
+.PHONY: all netlists schematics layout check test signoff pending plots clean
 
-all: netlists build/spice/dualrange_bandgap_loop.spice
+all: netlists layout build/spice/dualrange_bandgap_loop.spice
 	@echo "VREF at typical, default code:"
 	@signoff sim signoff/bandgap.toml operating --corner tt --samples 0 | grep '^operating'
 
@@ -22,6 +26,34 @@ $(NETLISTS) &: $(CELLS:%=xschem/%.sch) xschem/poly_load.sym tools/typeout_schema
 # type the schematics out again from tools/cells.py
 schematics:
 	$(PYTHON) tools/typeout_schematics.py
+
+# core layout, drawn by a Magic script from the sizes in tools/cells.py
+layout: $(LAYOUT) $(STRIPS) build/spice/dualrange_bandgap_strips_loop.spice
+
+build/layout/core_sizes.tcl: tools/cells.py tools/layout_sizes.py
+	$(PYTHON) tools/layout_sizes.py $@
+
+$(LAYOUT): layout/bandgap_core.tcl build/layout/core_sizes.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bandgap_core.tcl $@ < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || (tail -20 build/layout/magic.log && false)
+	@grep '^bandgap_core:' build/layout/magic.log
+
+# Magic's extraction, and the project's netlist with the generic strips' capacitance
+build/extracted/bandgap_core.spice: $(LAYOUT) build/xschem/bandgap_core.spice
+	signoff extract signoff/bandgap_core.toml bandgap_core
+
+$(STRIPS): build/extracted/bandgap_core.spice tools/strip_caps.py
+	$(PYTHON) tools/strip_caps.py $< $@
+
+# top level on the project's netlist with a loop probe; the core is renamed,
+# because signoff replaces a listed cell's own definition
+build/spice/dualrange_bandgap_strips_loop.spice: build/spice/dualrange_bandgap_loop.spice $(STRIPS)
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt bandgap_core /.subckt bandgap_core_strips /' -e 's/^\.ends bandgap_core$$/.ends bandgap_core_strips/' $(STRIPS) > $@
+	sed -e 's/^\.subckt dualrange_bandgap_loop /.subckt dualrange_bandgap_strips_loop /' \
+	    -e 's/ bandgap_core$$/ bandgap_core_strips/' $< >> $@
+	@grep -q 'bandgap_core_strips$$' $@ || (echo "renamed core not instantiated" && rm -f $@ && false)
 
 # top level with a probe at the amplifier output, for the loop bench
 build/spice/dualrange_bandgap_loop.spice: spice/dualrange_bandgap.spice
@@ -36,7 +68,7 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists build/spice/dualrange_bandgap_loop.spice
+signoff: netlists layout build/spice/dualrange_bandgap_loop.spice
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \

@@ -10,7 +10,7 @@ box values 0 0 0 0
 
 # wire widths, track pitch and gaps, um
 set track_pitch 1.0
-set bus_pitch 1.5
+set bus_pitch 3.0
 set strip_gap 1.7
 
 # drawing
@@ -150,7 +150,8 @@ proc riser {net x} {
 
 # Each strip is {key x top_net top_track bottom_net bottom_track}. Strips are
 # centred on one line, and each end is joined by a metal1 stub to its track.
-proc strip_block {strips base} {
+# Tracks named in order come first, in that order.
+proc strip_block {strips base {order {}}} {
     global track_y track_pitch
     new_block
     set half 0
@@ -161,6 +162,16 @@ proc strip_block {strips base} {
         foreach side {top bottom} track [list $top_track $bottom_track] {
             if {[lsearch $keys($side) $track] < 0} {lappend keys($side) $track}
         }
+    }
+    foreach side {top bottom} {
+        set named {}
+        foreach track $order {
+            if {[lsearch $keys($side) $track] >= 0} {lappend named $track}
+        }
+        foreach track $keys($side) {
+            if {$track ni $order} {lappend named $track}
+        }
+        set keys($side) $named
     }
 
     # Place tracks below and above the strips, the first nearest
@@ -265,7 +276,9 @@ set strip_count 0
 
 # vertical plan
 
-set bus_nets {vss a b tap_a tap_b s5 out_1v0}
+# Keep a vss bus between a and b, whose coupling the loop sees, and out_1v0
+# away from both
+set bus_nets {a vss b s5 tap_a tap_b out_1v0}
 set unit_key [high_po $UNIT_W $UNIT_L]
 set unit_pitch [expr {2 * [half_width $unit_key] + $strip_gap}]
 
@@ -402,10 +415,19 @@ set keys(D) $generic_key
 set r1_pitch [expr {2 * [half_width $generic_key] + $strip_gap}]
 set r1_x0 30.0
 set r1_strips [strips_in_order $slots keys nets $r1_x0 $r1_pitch]
-set r1_top [strip_block $r1_strips $channel_top]
+# Separate the tracks of the full nodes and of the taps by the strings' own
+set r1_order {}
+foreach half $halves {
+    lassign [dict get $half_nets $half] plus minus
+    if {$plus ni $r1_order} {lappend r1_order $plus}
+    lappend r1_order R1${half}G R1${half}H1 R1${half}H2
+    if {$minus ni $r1_order} {lappend r1_order $minus}
+}
+set r1_top [strip_block $r1_strips $channel_top $r1_order]
 set r1_x1 [lindex [lindex $r1_strips end] 1]
 set index 0
-foreach net {vss a b tap_a tap_b} {riser $net [expr {$r1_x0 - 8.0 - $index * 2.0}]; incr index}
+# Keep the long tap risers apart, with vss between them
+foreach net {tap_a vss tap_b a b} {riser $net [expr {$r1_x0 - 6.0 - $index * 4.0}]; incr index}
 draw_tracks
 
 # mirror row: units, the sense half unit, cascodes and their replica
@@ -433,7 +455,7 @@ set row [concat DUMMY $left $bias_left MMSE $bias_right $right DUMMY MCA MCO MCB
 
 set drain_of {a ca b cb o co bi bias}
 set cascode_of {MCA {ca a} MCB {cb b} MCO {co out_1v0} MCSE {cse sense}}
-set lower_nets {gate ca cb co cse vcasc bias sense a b out_1v0 vss}
+set lower_nets {gate ca a cb b co cse vcasc bias sense vss out_1v0}
 set row_gap 2.5
 set strip_pitch 4.0
 

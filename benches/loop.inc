@@ -1,0 +1,61 @@
+* loop bench: double injection at the amplifier output of the xdut top level
+
+.param range_select=0 code=17 inject_v=1 inject_i=0
+.include pins.inc
+rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}
+rrangel range 0 {range_select > 0.5 ? 1e12 : 1k}
+vsupply source 0 dc {vdd}
+rsupply source vdd 10
+.options num_threads=1
+
+.control
+
+* Reach the operating point by a transient start-up from zero with the
+* supply applied as a step, with no iteration, gmin or source stepping.
+optran 0 0 0 0.5u 400u 0
+op
+let vref_op = v(vref)
+let target = 1.0 - 0.4*v(rangesel)
+* widen the window by the trim range away from the default code, and by
+* five sigma of the 15 mV mismatch limit on a mismatch sample
+let window = 0.03
+if abs(v(codesel) - 17) > 0.5
+  let window = window + 0.06
+end
+if v(mismatch) > 0.5
+  let window = window + 0.075
+end
+
+* voltage injection
+ac dec 20 1 100meg
+let return_v = -v(xdut.amp_out)/v(xdut.gate)
+
+* current injection
+alterparam inject_v=0
+alterparam inject_i=1
+reset
+ac dec 20 1 100meg
+let through = v.xdut.vprobe#branch
+let return_i = through/(1 - through)
+
+* combine the two (Middlebrook)
+let gain = (ac1.return_v*return_i - 1)/(ac1.return_v + return_i + 2)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+let pm_deg = -180
+meas ac crossing when gain_db=0
+meas ac phase_at find phase when gain_db=0
+let pm_deg = 180 + phase_at
+
+* reject a wrong loop sign or a dead core
+let dc_gain = real(gain[0])
+if dc_gain < 1
+  echo "loop gain $&dc_gain at 1 Hz is not positive and above one"
+  let pm_deg = -180
+end
+if abs(op1.vref_op/op1.target - 1) > op1.window
+  echo "vref $&op1.vref_op V is outside the corner window"
+  let pm_deg = -180
+end
+print pm_deg
+.endc
