@@ -16,16 +16,8 @@ rsupply source vdd 10
 optran 0 0 0 0.5u 400u 0
 op
 let vref_op = v(vref)
-let target = 1.0 - 0.4*v(rangesel)
-* widen the window by the trim range away from the default code, and by
-* five sigma of the 15 mV mismatch limit on a mismatch sample
-let window = 0.03
-if abs(v(codesel) - 17) > 0.5
-  let window = window + 0.06
-end
-if v(mismatch) > 0.5
-  let window = window + 0.075
-end
+let target = v(target)
+let window = v(window)
 
 * voltage injection
 ac dec 20 1 100meg

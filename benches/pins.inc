@@ -18,10 +18,12 @@ rtrim4l trim4 0 {bit4 > 0.5 ? 1e12 : 1k}
 * ADC reference buffer input
 cload vref 0 10p
 
-* range marker, read back by the control blocks
-vrangesel rangesel 0 dc {range_select}
-rrangesel rangesel 0 1meg
-vcodesel codesel 0 dc {code}
-rcodesel codesel 0 1meg
-vmismatch mismatch 0 dc {MC_MM_SWITCH}
-rmismatch mismatch 0 1meg
+* Allow vref the corner window, widened by the trim range away from the
+* default code and by five sigma of the 15 mV mismatch limit on a mismatch
+* sample. Every deck checks vref against it where it takes its figure.
+.param vref_target={1 - 0.4*range_select}
+.param vref_window={0.03 + (abs(code - 17) > 0.5 ? 0.06 : 0) + (MC_MM_SWITCH > 0.5 ? 0.075 : 0)}
+vtarget target 0 dc {vref_target}
+rtarget target 0 1meg
+vwindow window 0 dc {vref_window}
+rwindow window 0 1meg

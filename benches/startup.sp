@@ -18,16 +18,8 @@ rrampend rampend 0 1meg
 run
 let ramp_end = v(rampend)[0]
 let final = v(vref)[length(v(vref)) - 1]
-let target = 1.0 - 0.4*v(rangesel)[0]
-* widen the window by the trim range away from the default code, and by
-* five sigma of the 15 mV mismatch limit on a mismatch sample
-let window = 0.03
-if abs(v(codesel)[0] - 17) > 0.5
-  let window = window + 0.06
-end
-if v(mismatch)[0] > 0.5
-  let window = window + 0.075
-end
+let target = v(target)[0]
+let window = v(window)[0]
 
 * last exit from the 1 % band
 let band = abs(v(vref)/final - 1)

@@ -19,16 +19,8 @@ meas tran vref_end find v(vref) at=500u
 let idd_ua = -idd_avg*1e6
 
 * reject a dead core, whose current is only the start-up leg's
-let target = 1.0 - 0.4*v(rangesel)[0]
-* widen the window by the trim range away from the default code, and by
-* five sigma of the 15 mV mismatch limit on a mismatch sample
-let window = 0.03
-if abs(v(codesel)[0] - 17) > 0.5
-  let window = window + 0.06
-end
-if v(mismatch)[0] > 0.5
-  let window = window + 0.075
-end
+let target = v(target)[0]
+let window = v(window)[0]
 if abs(vref_end/target - 1) > window
   echo "vref $&vref_end V is outside the corner window"
   let idd_ua = 1e6
