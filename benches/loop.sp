@@ -1,6 +1,6 @@
 * loop gain at the amplifier output by double injection
 .include ../build/spice/dualrange_bandgap_loop.spice
-.param range_select=0 code=17 inject_v=1 inject_i=0
+.param range_select=0 code={default_code} inject_v=1 inject_i=0
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap_loop
 rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}

@@ -1,6 +1,6 @@
 * operating point after start-up, then a range change while running
 .include ../spice/dualrange_bandgap.spice
-.param range_select=0 code=17
+.param range_select=0 code={default_code}
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
 

@@ -1,5 +1,8 @@
 * pin drivers of the host chip
 
+* Take the default trim code, the one nearest 1.000 V untrimmed at tt
+.param default_code=16
+
 * Drive each static pin through 1 kohm from the supply node or ground, so a
 * high pin carries the supply ripple as a CMOS driver would.
 .param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2}
@@ -22,7 +25,7 @@ cload vref 0 10p
 * default code and by five sigma of the 15 mV mismatch limit on a mismatch
 * sample. Every deck checks vref against it where it takes its figure.
 .param vref_target={1 - 0.4*range_select}
-.param vref_window={0.03 + (abs(code - 17) > 0.5 ? 0.06 : 0) + (MC_MM_SWITCH > 0.5 ? 0.075 : 0)}
+.param vref_window={0.03 + (abs(code - default_code) > 0.5 ? 0.06 : 0) + (MC_MM_SWITCH > 0.5 ? 0.075 : 0)}
 vtarget target 0 dc {vref_target}
 rtarget target 0 1meg
 vwindow window 0 dc {vref_window}

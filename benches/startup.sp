@@ -1,6 +1,6 @@
 * start-up after a supply ramp
 .include ../spice/dualrange_bandgap.spice
-.param range_select=0 code=17 ramp_us=10
+.param range_select=0 code={default_code} ramp_us=10
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
 rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}

@@ -39,10 +39,11 @@ DEGENERATION_W = 1.41
 DEGENERATION_L = 1082.9     # 250 kohm a strip
 REPLICA_L = 974.5           # 225 kohm a strip
 R1_HIGH_W = 1.41
-R1_HIGH_L = 873.0           # 201 kohm a strip, five in series, two strings in parallel
+R1_HIGH_L = 1049.1           # 242 kohm a strip, five in series, three strings in parallel
 R1_HIGH_STRIPS = 5
-R1_GENERIC_W = 2.5
-R1_GENERIC_L = 986.9        # 19.4 kohm a strip, forty in series
+R1_HIGH_STRINGS = 3
+R1_GENERIC_W = 1.46
+R1_GENERIC_L = 881.9        # 30.3 kohm a strip, forty in series
 R1_GENERIC_STRIPS = 40
 UNIT_W = 5.73
 UNIT_L = 112.4              # 6.43 kohm, the one strip of R0, its trim and the output string
@@ -98,7 +99,7 @@ for unit in 'abcdefgh':
 # R1A and R1B, split at the midpoint
 for leg, top, tap in (('A', 'a', 'tap_a'), ('B', 'b', 'tap_b')):
     for half, plus, minus in (('T', top, tap), ('B', tap, 'vss')):
-        for string in (1, 2):
+        for string in range(1, R1_HIGH_STRINGS + 1):
             series(f'R1{leg}{half}H{string}', plus, minus, R1_HIGH_STRIPS,
                    lambda name, p, m: high_po(name, p, m, R1_HIGH_W, R1_HIGH_L,
                                               'high_po share 0.6 of the half, two 1.41 um strings: '
