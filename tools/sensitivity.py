@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+"""Mismatch sensitivity of the untrimmed output"""
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / 'tools'))
+from bandgap import ngspice  # noqa: E402
+from cells import CELLS  # noqa: E402
+
+NETLISTS = ROOT / 'build/xschem'
+WORK = ROOT / 'build/sensitivity'
+PDK_ROOT = os.environ.get('PDK_ROOT', '/opt/pdk')
+TEMPERATURES = (-40, 27, 125)
+REFERENCE = 27
+KELVIN = 273.15
+WINDOW = (0.97, 1.03)
+
+# kit mismatch: threshold in mV um, resistors and pnp Is in %
+VTH_COEFFICIENT = {'nfet_01v8': 3.36, 'nfet_01v8_lvt': 5.46, 'pfet_01v8': 5.86,
+                   'pfet_01v8_hvt': 5.50, 'pfet_01v8_lvt': 10.89}
+RESISTOR_COEFFICIENT = {'res_high_po': 2.06, 'res_generic_po': 12.0}
+PNP_IS_SIGMA = 0.22
+
+# central difference steps
+STEP = {'gate': 1.0, 'resistor': 1.0, 'pnp': 1.0}
+UNIT = {'gate': 'mV', 'resistor': '%', 'pnp': '% Is'}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+HEADER_FILES = [
+    'continuous/parameters_fet_tt.spice', 'continuous/parameters_res_nom.spice',
+    'continuous/parameters_cap_nom.spice', 'continuous/models_global.spice',
+    'continuous/models_fet.spice', 'continuous/models_bjt.spice', 'continuous/models_diodes.spice',
+    'continuous/models_resistors.spice', 'continuous/models_capacitors.spice', 'corners/tt.spice',
+    'corners/tt/specialized_cells.spice', 'rescap/res_typical__cap_typical.spice',
+    'rescap/res_typical__cap_typical__lin.spice']
+
+# Each contributor: label, cell, kind, devices with their weights. A gate
+# group shares one source in series with its common gate; every resistor or
+# pnp of a group gets its own series source, scaled by its weight.
+CONTRIBUTORS = [
+    ('amplifier pair, inn side (M1A to M1D)', 'bandgap_amp', 'gate', ['M1A', 'M1B', 'M1C', 'M1D']),
+    ('amplifier pair, inp side (M2A to M2D)', 'bandgap_amp', 'gate', ['M2A', 'M2B', 'M2C', 'M2D']),
+    ('amplifier load M3', 'bandgap_amp', 'gate', ['M3']),
+    ('amplifier load M4', 'bandgap_amp', 'gate', ['M4']),
+    ('second-stage mirror M6', 'bandgap_amp', 'gate', ['M6']),
+    ('second-stage mirror M7', 'bandgap_amp', 'gate', ['M7']),
+    ('second-stage mirror M8 stack', 'bandgap_amp', 'gate', ['M8T', 'M8B']),
+    ('second-stage mirror M9 stack', 'bandgap_amp', 'gate', ['M9T', 'M9B']),
+    ('load degeneration R3', 'bandgap_amp', 'resistor', ['R3']),
+    ('load degeneration R4', 'bandgap_amp', 'resistor', ['R4']),
+    ('mirror degeneration R6', 'bandgap_amp', 'resistor', ['R6']),
+    ('mirror degeneration R7', 'bandgap_amp', 'resistor', ['R7']),
+    ('leg A mirror units', 'bandgap_core', 'gate', ['MMA1', 'MMA2']),
+    ('leg B mirror units', 'bandgap_core', 'gate', ['MMB1', 'MMB2']),
+    ('output leg mirror units', 'bandgap_core', 'gate', ['MMO1', 'MMO2']),
+    ('leg A degeneration', 'bandgap_core', 'resistor', ['RDA1', 'RDA2']),
+    ('leg B degeneration', 'bandgap_core', 'resistor', ['RDB1', 'RDB2']),
+    ('output leg degeneration', 'bandgap_core', 'resistor', ['RDO1', 'RDO2']),
+    ('leg A cascode', 'bandgap_core', 'gate', ['MCA']),
+    ('leg B cascode', 'bandgap_core', 'gate', ['MCB']),
+    ('output leg cascode', 'bandgap_core', 'gate', ['MCO']),
+    ('R1A top half, high_po', 'bandgap_core', 'resistor', ['R1ATH']),
+    ('R1A top half, generic', 'bandgap_core', 'resistor', ['R1ATG']),
+    ('R1A bottom half, high_po', 'bandgap_core', 'resistor', ['R1ABH']),
+    ('R1A bottom half, generic', 'bandgap_core', 'resistor', ['R1ABG']),
+    ('R1B top half, high_po', 'bandgap_core', 'resistor', ['R1BTH']),
+    ('R1B top half, generic', 'bandgap_core', 'resistor', ['R1BTG']),
+    ('R1B bottom half, high_po', 'bandgap_core', 'resistor', ['R1BBH']),
+    ('R1B bottom half, generic', 'bandgap_core', 'resistor', ['R1BBG']),
+    ('R0 fixed part', 'bandgap_core', 'resistor', ['R0']),
+    ('R0 trim units in series (code 17)', 'bandgap_core', 'resistor',
+     [f'RT{bit}_{index}' for bit in (1, 2, 3) for index in range(2 ** bit)]),
+    ('R_out (string RS1 to RS5)', 'bandgap_core', 'resistor', ['RS1', 'RS2', 'RS3', 'RS4', 'RS5']),
+    ('string 60 % tap ratio', 'bandgap_core', 'resistor',
+     [('RS1', -1.5), ('RS2', -1.5), ('RS3', 1.0), ('RS4', 1.0), ('RS5', 1.0)]),
+    ('Q1', 'bandgap_core', 'pnp', ['Q1']),
+    ('Q2 units (all eight)', 'bandgap_core', 'pnp', [f'Q2{unit}' for unit in 'ABCDEFGH']),
+]
+
+TAP_RATIO = 0.6
+
+
+class SensitivityError(RuntimeError):
+    """A run that failed, or a result that cannot be trusted."""
+
+
+def weighted(devices):
+    return [device if isinstance(device, tuple) else (device, 1.0) for device in devices]
+
+
+def device_table(cell):
+    return {name: (symbol, parameters) for name, symbol, _, parameters, _ in CELLS[cell][1]}
+
+
+def sigma(label, cell, kind, devices):
+    """Return the 1 sigma of the contributor's perturbation, in its own unit."""
+    table = device_table(cell)
+    names = [name for name, _ in weighted(devices)]
+    if kind == 'pnp':
+        return PNP_IS_SIGMA / math.sqrt(len(names))
+    values = []
+    for name in names:
+        symbol, parameters = table[name]
+        area = math.sqrt(parameters['W'] * parameters['L'])
+        coefficient = VTH_COEFFICIENT[symbol] if kind == 'gate' else RESISTOR_COEFFICIENT[symbol]
+        values.append(coefficient / area)
+    if label.startswith('string 60 % tap'):
+        top = np.hypot(*values[:2]) / 2
+        bottom = math.sqrt(sum(value ** 2 for value in values[2:])) / 3
+        return (1 - TAP_RATIO) * math.hypot(top, bottom)
+    if len(set(values)) != 1:
+        raise SensitivityError(f'{label}: devices of unequal size in one group')
+    return values[0] / math.sqrt(len(values))
+
+
+def read_cells():
+    """Return each cell's netlist with continuation lines joined."""
+    text = {}
+    for cell in CELLS:
+        path = NETLISTS / f'{cell}.spice'
+        if not path.exists():
+            raise SensitivityError(f'{path} is missing; run make netlists first')
+        text[cell] = path.read_text().replace('\n+', ' ')
+    return text
+
+
+def perturb(text, tag, label, kind, devices, value):
+    """Return the cell text with series sources of the given value inserted."""
+    lines = text.splitlines()
+    weights = {f'x{name}'.lower(): weight for name, weight in weighted(devices)}
+    extra = []
+    gates = set()
+    found = set()
+    for number, line in enumerate(lines):
+        words = line.split()
+        weight = weights.get(words[0].lower()) if words else None
+        if weight is None:
+            continue
+        found.add(words[0].lower())
+        name = words[0][1:].lower()
+
+        # gate group: one flat source in series with the common gate
+        if kind == 'gate':
+            gates.add(words[2])
+            words[2] = f'{words[2]}_{tag}'
+
+        # resistor: a source that follows the resistor's own drop is a change of R
+        elif kind == 'resistor':
+            node, other = words[1], words[2]
+            inner = f'{node}_{name}_{tag}'
+            words[1] = inner
+            extra.append(f'b{name}_{tag} {node} {inner} v = {weight * value / 100:.9g}'
+                         f' * (v({inner}) - v({other}))')
+
+        # pnp: an Is error is a V_BE step of V_T ln(1 + error) at the emitter
+        else:
+            node = words[3]
+            inner = f'{node}_{name}_{tag}'
+            words[3] = inner
+            extra.append(f'b{name}_{tag} {node} {inner} v = -8.617333e-5 * (temper + {KELVIN})'
+                         f' * ln(1 + {weight * value / 100:.9g})')
+        lines[number] = ' '.join(words)
+    missing = set(weights) - found
+    if missing:
+        raise SensitivityError(f'{label}: {", ".join(sorted(missing))} not found in the netlist')
+    if kind == 'gate':
+        if len(gates) != 1:
+            raise SensitivityError(f'{label}: the devices do not share one gate')
+        gate = gates.pop()
+        extra.append(f'v{tag} {gate}_{tag} {gate} dc {value * 1e-3:.9g}')
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == '.ends')
+    return '\n'.join(lines[:end] + extra + lines[end:]) + '\n'
+
+
+def control():
+    lines = ['set numdgt=12']
+    for temperature in TEMPERATURES:
+        lines += [f'option temp={temperature}',
+                  'tran 0.5u 300u',
+                  'let vref_end = v(vref)[length(v(vref)) - 1]',
+                  'let tap_end = v(xdut.out_0v6)[length(v(vref)) - 1]',
+                  'let vbe_end = v(xdut.xcore.a)[length(v(vref)) - 1]',
+                  f'echo "point {temperature}"',
+                  'print vref_end', 'print tap_end', 'print vbe_end',
+                  'destroy all']
+    return '\n'.join(lines)
+
+
+def parse(output, name):
+    """Return {temperature: (vref, tap, vbe)} from one run's output."""
+    points = {}
+    current = None
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == 'point':
+            current = int(words[1])
+            points[current] = {}
+        elif current is not None and len(words) == 3 and words[1] == '=' and words[0].endswith('_end'):
+            points[current][words[0]] = float(words[2])
+    result = {}
+    for temperature in TEMPERATURES:
+        values = points.get(temperature, {})
+        if set(values) != {'vref_end', 'tap_end', 'vbe_end'}:
+            raise SensitivityError(f'{name}: no complete point at {temperature} C')
+        vref = values['vref_end']
+        if not WINDOW[0] < vref < WINDOW[1]:
+            raise SensitivityError(f'{name}: vref {vref:.6f} V at {temperature} C, the core is not running')
+        result[temperature] = (vref, values['tap_end'], values['vbe_end'])
+    return result
+
+
+def simulate(name, cells, header):
+    folder = WORK / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / '.spiceinit').write_text(SPICEINIT)
+    netlist = folder / 'cells.spice'
+    netlist.write_text(''.join(cells[cell] for cell in CELLS))
+    text = ngspice.deck(header, netlist, 0, 17, control())
+    try:
+        output = ngspice.run(text, folder, name)
+    except ngspice.SimulationError as failure:
+        raise SensitivityError(str(failure)) from None
+    result = parse(output, name)
+    print(f'sensitivity: {name} ' + ' '.join(f'{t} C {v[0] * 1000:.4f} mV' for t, v in result.items()),
+          file=sys.stderr)
+    return result
+
+
+def write_header():
+    kit = Path(PDK_ROOT) / 'sky130A/libs.tech/combined'
+    lines = ['* tt', '.param MC_MM_SWITCH=0', '.param MC_PR_SWITCH=0', '.param corner_factor=1',
+             '.param process_mc_factor=1', '.param mismatch_factor=1']
+    lines += [f'.include {kit / name}' for name in HEADER_FILES]
+    lines += ['.option seed=1', '.temp 27', '.param vdd=1.8']
+    WORK.mkdir(parents=True, exist_ok=True)
+    path = WORK / 'header.spice'
+    path.write_text('\n'.join(lines) + '\n')
+    return path
+
+
+def check_repeats(runs, nominal, order):
+    """Fail when a run repeats the nominal value or the value of the run before it."""
+    previous = None
+    for name, judged in order:
+        for temperature in TEMPERATURES:
+            value = runs[name][temperature][judged]
+            if value == nominal[temperature][judged]:
+                raise SensitivityError(f'{name}: repeats the nominal value at {temperature} C')
+            if previous is not None and value == runs[previous][temperature][judged]:
+                raise SensitivityError(f'{name}: repeats the value of {previous} at {temperature} C')
+        previous = name
+
+
+def fit_ptat_share(values):
+    """Return the PTAT share at 27 C of a fit a + b T / T27 to three points."""
+    kelvin = np.array(TEMPERATURES) + KELVIN
+    basis = np.column_stack([np.ones(3), kelvin / (REFERENCE + KELVIN)])
+    (flat, ptat), *_ = np.linalg.lstsq(basis, np.array(values), rcond=None)
+    return ptat / (flat + ptat)
+
+
+def shape(share, ctat_share):
+    """Name the shape nearest a fitted PTAT share, along CTAT, flat, PTAT."""
+    references = [('CTAT', ctat_share), ('flat', 0.0), ('PTAT', 1.0)]
+    for name, value in references:
+        if abs(share - value) <= 0.25:
+            return name
+    if share > 1.0:
+        return 'steeper than PTAT'
+    if share < ctat_share:
+        return 'steeper than CTAT'
+    lower = max((entry for entry in references if entry[1] < share), key=lambda entry: entry[1])
+    upper = min((entry for entry in references if entry[1] > share), key=lambda entry: entry[1])
+    return f'{lower[0]} to {upper[0]}'
+
+
+def trimmed_slope(errors_mv):
+    """Return the box slope in ppm/C that a one-point PTAT trim at 27 C leaves."""
+    kelvin = np.array(TEMPERATURES) + KELVIN
+    errors = np.array(errors_mv)
+    residual = errors - errors[1] * kelvin / (REFERENCE + KELVIN)
+    span = TEMPERATURES[-1] - TEMPERATURES[0]
+    return (residual.max() - residual.min()) / 1000 / span * 1e6
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--only', help='run only contributors whose label contains this text')
+    arguments = parser.parse_args()
+
+    contributors = [entry for entry in CONTRIBUTORS if not arguments.only or arguments.only in entry[0]]
+    cells = read_cells()
+    header = write_header()
+
+    # build one run for the nominal circuit and two for each contributor
+    jobs = [('nominal', dict(cells))]
+    for index, (label, cell, kind, devices) in enumerate(contributors):
+        for sign, suffix in ((1, 'up'), (-1, 'down')):
+            changed = dict(cells)
+            changed[cell] = perturb(cells[cell], f'p{index}', label, kind, devices, sign * STEP[kind])
+            jobs.append((f'c{index:02d}_{suffix}', changed))
+
+    # run two at a time
+    print(f'sensitivity: {len(jobs)} runs at {", ".join(map(str, TEMPERATURES))} C, tt, 1.8 V',
+          file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(simulate, name, changed, header) for name, changed in jobs}
+        runs = {name: future.result() for name, future in futures.items()}
+
+    nominal = runs['nominal']
+    order = []
+    for index, (label, *_rest) in enumerate(contributors):
+        judged = 1 if label.startswith('string 60 % tap') else 0
+        order += [(f'c{index:02d}_up', judged), (f'c{index:02d}_down', judged)]
+    check_repeats(runs, nominal, order)
+
+    ctat_share = fit_ptat_share([nominal[t][2] for t in TEMPERATURES])
+
+    # table of sensitivities, sigma at the output and slope after trim
+    rows = []
+    total_sigma = total_slope = 0.0
+    for index, (label, cell, kind, devices) in enumerate(contributors):
+        judged = 1 if label.startswith('string 60 % tap') else 0
+        up, down = runs[f'c{index:02d}_up'], runs[f'c{index:02d}_down']
+        slopes = [(up[t][judged] - down[t][judged]) * 1000 / (2 * STEP[kind]) for t in TEMPERATURES]
+        unit_sigma = sigma(label, cell, kind, devices)
+        errors = [value * unit_sigma for value in slopes]
+        share = fit_ptat_share(slopes)
+        slope = trimmed_slope(errors) if judged == 0 else float('nan')
+        output_sigma = abs(errors[1])
+        if judged == 0:
+            total_sigma = math.hypot(total_sigma, output_sigma)
+            total_slope = math.hypot(total_slope, slope)
+        rows.append((label + (' (0.600 V output)' if judged else ''), f'mV/{UNIT[kind]}',
+                     *(f'{value:.3f}' for value in slopes), shape(share, ctat_share), f'{share:.2f}',
+                     f'{unit_sigma:.4g} {UNIT[kind]}', f'{output_sigma:.2f}',
+                     '' if judged else f'{slope:.1f}'))
+
+    headings = ('Contributor', 'Unit', '-40 C', '27 C', '125 C', 'Shape', 'PTAT share',
+                '1 sigma', 'Output sigma (mV)', 'Slope after trim (ppm/C)')
+    rows.append(('Sum in quadrature (1.000 V)', '', '', '', '', '', '', '', f'{total_sigma:.2f}',
+                 f'{total_slope:.1f}'))
+    widths = [max(len(str(row[column])) for row in rows + [headings]) for column in range(len(headings))]
+    rule = '  '.join('=' * width for width in widths)
+    print(rule)
+    print('  '.join(heading.ljust(width) for heading, width in zip(headings, widths)))
+    print(rule)
+    for row in rows:
+        print('  '.join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+    print(rule)
+    print(f'CTAT reference: V_BE of Q1 in the nominal run, PTAT share {ctat_share:.2f}; '
+          f'nominal vref {", ".join(f"{nominal[t][0] * 1000:.2f}" for t in TEMPERATURES)} mV')
+
+
+if __name__ == '__main__':
+    try:
+        main()
+    except SensitivityError as failure:
+        sys.exit(f'sensitivity: {failure}')
