@@ -178,10 +178,21 @@ startup = [
 # trim
 
 TRIM_PORTS = ['vss', 's0', 's1', 's2', 's3', 's4', 's5', 'trim0', 'trim1', 'trim2', 'trim3', 'trim4']
+
+# The width sits between two limits. Below 150 um the R_on drift with four
+# switches on exceeds 0.05 % of R0, and above 166 um the drain and source
+# junctions that leak into the isolated p-well shunt more than 0.1 % of the
+# 16 LSB segment at 125 C. A wider switch lowers the pull of vdd on R_on, but
+# its gate charge then couples the pin ripple into R0, and at 1 kHz the code 31
+# rejection is best near 150 to 200 um.
+TRIM_W = 160        # 19 ohm at ss -40 C, 5 % of the LSB; 26 ohm drift with four on, 0.047 % of R0
+TRIM_L = 0.15       # shortest channel, least R_on and least gate charge for it
+TRIM_FINGERS = 16   # 10 um fingers share diffusions: 0.090 % leakage shunt at ff 125 C
+
 trim = [
-    mos(f'MT{bit}', 'nfet_01v8_lvt', f's{bit}', f'trim{bit}', f's{bit + 1}', 's5', 100, 0.15,
-        'W 100 and body on s5 (isolated p-well) keep R_on near 20 ohm and its supply and temperature '
-        'dependence small at ss, -40 C', fingers=10)
+    mos(f'MT{bit}', 'nfet_01v8_lvt', f's{bit}', f'trim{bit}', f's{bit + 1}', 's5', TRIM_W, TRIM_L,
+        'shorts its segment when trim high; body on s5 keeps the body bias to the few mV across the segments',
+        fingers=TRIM_FINGERS)
     for bit in range(5)
 ]
 

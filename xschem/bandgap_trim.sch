@@ -5,26 +5,21 @@ V {}
 S {}
 E {}
 T {Typed out by tools/typeout_schematics.py from tools/cells.py. Edit the tables there and type out again.} -400 -200 0 0 0.4 0.4 {}
-T {W 100 and body on s5 (isolated p-well)
-keep R_on near 20 ohm and its supply and
-temperature dependence small at ss, -40
-C} 170 -40 0 0 0.2 0.2 {layer=8}
-T {W 100 and body on s5 (isolated p-well)
-keep R_on near 20 ohm and its supply and
-temperature dependence small at ss, -40
-C} 870 -40 0 0 0.2 0.2 {layer=8}
-T {W 100 and body on s5 (isolated p-well)
-keep R_on near 20 ohm and its supply and
-temperature dependence small at ss, -40
-C} 1570 -40 0 0 0.2 0.2 {layer=8}
-T {W 100 and body on s5 (isolated p-well)
-keep R_on near 20 ohm and its supply and
-temperature dependence small at ss, -40
-C} 2270 -40 0 0 0.2 0.2 {layer=8}
-T {W 100 and body on s5 (isolated p-well)
-keep R_on near 20 ohm and its supply and
-temperature dependence small at ss, -40
-C} 170 260 0 0 0.2 0.2 {layer=8}
+T {shorts its segment when trim high; body
+on s5 keeps the body bias to the few mV
+across the segments} 170 -40 0 0 0.2 0.2 {layer=8}
+T {shorts its segment when trim high; body
+on s5 keeps the body bias to the few mV
+across the segments} 870 -40 0 0 0.2 0.2 {layer=8}
+T {shorts its segment when trim high; body
+on s5 keeps the body bias to the few mV
+across the segments} 1570 -40 0 0 0.2 0.2 {layer=8}
+T {shorts its segment when trim high; body
+on s5 keeps the body bias to the few mV
+across the segments} 2270 -40 0 0 0.2 0.2 {layer=8}
+T {shorts its segment when trim high; body
+on s5 keeps the body bias to the few mV
+across the segments} 170 260 0 0 0.2 0.2 {layer=8}
 N 20 -50 20 -30 {lab=s0}
 N -40 0 -20 0 {lab=trim0}
 N 20 30 20 50 {lab=s1}
@@ -58,9 +53,9 @@ C {iopin.sym} -400 360 0 0 {name=p10 lab=trim2}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=trim3}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=trim4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MT0
-W=100
+W=160
 L=0.15
-nf=10
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -78,9 +73,9 @@ C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 20 50 3 0 {name=l3 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=s5}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MT1
-W=100
+W=160
 L=0.15
-nf=10
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,9 +93,9 @@ C {lab_pin.sym} 660 0 0 0 {name=l6 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 720 50 3 0 {name=l7 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 740 0 0 1 {name=l8 sig_type=std_logic lab=s5}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MT2
-W=100
+W=160
 L=0.15
-nf=10
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -118,9 +113,9 @@ C {lab_pin.sym} 1360 0 0 0 {name=l10 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1420 50 3 0 {name=l11 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1440 0 0 1 {name=l12 sig_type=std_logic lab=s5}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MT3
-W=100
+W=160
 L=0.15
-nf=10
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -138,9 +133,9 @@ C {lab_pin.sym} 2060 0 0 0 {name=l14 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 2120 50 3 0 {name=l15 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 2140 0 0 1 {name=l16 sig_type=std_logic lab=s5}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MT4
-W=100
+W=160
 L=0.15
-nf=10
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
