@@ -182,9 +182,9 @@ TRIM_PORTS = ['vss', 's0', 's1', 's2', 's3', 's4', 's5', 'trim0', 'trim1', 'trim
 # The width sits between two limits. Below 150 um the R_on drift with four
 # switches on exceeds 0.05 % of R0, and above 166 um the drain and source
 # junctions that leak into the isolated p-well shunt more than 0.1 % of the
-# 16 LSB segment at 125 C. A wider switch lowers the pull of vdd on R_on, but
-# its gate charge then couples the pin ripple into R0, and at 1 kHz the code 31
-# rejection is best near 150 to 200 um.
+# 16 LSB segment at ff, 125 C. A wider switch lowers the pull of vdd on R_on,
+# but its gate charge then couples the pin ripple into R0, and at 1 kHz the
+# code 31 rejection at ss, -40 C is best near 150 to 200 um.
 TRIM_W = 160        # 19 ohm at ss -40 C, 5 % of the LSB; 26 ohm drift with four on, 0.047 % of R0
 TRIM_L = 0.15       # shortest channel, least R_on and least gate charge for it
 TRIM_FINGERS = 16   # 10 um fingers share diffusions: 0.090 % leakage shunt at ff 125 C
