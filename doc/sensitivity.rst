@@ -104,7 +104,7 @@ The contributors fall into five groups:
      - Shape
      - Output sigma (mV)
      - Slope after trim (ppm/C)
-   * - Amplifier loads, second-stage mirrors and their degeneration (M3, M4, M6 to M9, R3 to R7)
+   * - Amplifier loads, second-stage mirrors and their degeneration (M3, M4, M6 to M9, R3, R4, R6, R7)
      - flat to PTAT
      - 11.7
      - 29
@@ -128,6 +128,7 @@ The contributors fall into five groups:
 The amplifier's loads and mirrors add more than the pair. Each 64 um2 nfet_01v8_lvt unit has
 0.68 mV of threshold sigma, 2.5 times a pair side, and reaches the output with a gain of 5 to 7
 against the pair's 20, so the 150 kohm degeneration does not bring these devices down to a quarter of
-the pair. Leg B's mirror counts almost three times leg A's, because leg B carries the PTAT current
-through R0. The cascodes, the PTAT group and the tap are small. Only the PTAT group is trimmed without
+the pair. Leg B's mirror counts almost three times leg A's, because node B has about three times the
+small-signal resistance of node A, so the loop answers a current error in leg B with a larger change
+of every leg. The cascodes, the PTAT group and the tap are small. Only the PTAT group is trimmed without
 slope, and the flat part must come down to about 3 mV before every sample can hold 30 ppm/C.
