@@ -46,7 +46,7 @@ Run it from the project's root after ``make netlists`` (about 70 s, two runs at 
 
    python3 tools/sensitivity.py
 
-.. table:: Change of the untrimmed output per unit, tt, 1.8 V, code 17 (schematic)
+.. table:: Change of the untrimmed output per unit, tt, 1.8 V, code 17 (schematic, first circuit with 100 um trim switches)
 
    ======================================  =======  =======  =======  =======  =================  ==========  ============  =================  ========================
    Contributor                             Unit     -40 C    27 C     125 C    Shape              PTAT share  1 sigma       Output sigma (mV)  Slope after trim (ppm/C)

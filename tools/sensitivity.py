@@ -49,6 +49,9 @@ HEADER_FILES = [
     'corners/tt/specialized_cells.spice', 'rescap/res_typical__cap_typical.spice',
     'rescap/res_typical__cap_typical__lin.spice']
 
+TAP = 'string 60 % tap ratio'
+TAP_RATIO = 0.6
+
 # Each contributor: label, cell, kind, devices with their weights. A gate
 # group shares one source in series with its common gate; every resistor or
 # pnp of a group gets its own series source, scaled by its weight.
@@ -86,13 +89,11 @@ CONTRIBUTORS = [
     ('R0 trim units in series (code 17)', 'bandgap_core', 'resistor',
      [f'RT{bit}_{index}' for bit in (1, 2, 3) for index in range(2 ** bit)]),
     ('R_out (string RS1 to RS5)', 'bandgap_core', 'resistor', ['RS1', 'RS2', 'RS3', 'RS4', 'RS5']),
-    ('string 60 % tap ratio', 'bandgap_core', 'resistor',
+    (TAP, 'bandgap_core', 'resistor',
      [('RS1', -1.5), ('RS2', -1.5), ('RS3', 1.0), ('RS4', 1.0), ('RS5', 1.0)]),
     ('Q1', 'bandgap_core', 'pnp', ['Q1']),
     ('Q2 units (all eight)', 'bandgap_core', 'pnp', [f'Q2{unit}' for unit in 'ABCDEFGH']),
 ]
-
-TAP_RATIO = 0.6
 
 
 class SensitivityError(RuntimeError):
@@ -119,7 +120,7 @@ def sigma(label, cell, kind, devices):
         area = math.sqrt(parameters['W'] * parameters['L'])
         coefficient = VTH_COEFFICIENT[symbol] if kind == 'gate' else RESISTOR_COEFFICIENT[symbol]
         values.append(coefficient / area)
-    if label.startswith('string 60 % tap'):
+    if label == TAP:
         top = np.hypot(*values[:2]) / 2
         bottom = math.sqrt(sum(value ** 2 for value in values[2:])) / 3
         return (1 - TAP_RATIO) * math.hypot(top, bottom)
@@ -325,7 +326,7 @@ def main():
     nominal = runs['nominal']
     order = []
     for index, (label, *_rest) in enumerate(contributors):
-        judged = 1 if label.startswith('string 60 % tap') else 0
+        judged = 1 if label == TAP else 0
         order += [(f'c{index:02d}_up', judged), (f'c{index:02d}_down', judged)]
     check_repeats(runs, nominal, order)
 
@@ -335,7 +336,7 @@ def main():
     rows = []
     total_sigma = total_slope = 0.0
     for index, (label, cell, kind, devices) in enumerate(contributors):
-        judged = 1 if label.startswith('string 60 % tap') else 0
+        judged = 1 if label == TAP else 0
         up, down = runs[f'c{index:02d}_up'], runs[f'c{index:02d}_down']
         slopes = [(up[t][judged] - down[t][judged]) * 1000 / (2 * STEP[kind]) for t in TEMPERATURES]
         unit_sigma = sigma(label, cell, kind, devices)
