@@ -9,6 +9,11 @@ vsupply source 0 dc {vdd} ac 1
 rsupply source vdd 10
 .options num_threads=1
 
+* Integrate the start-up with gear, because the trapezoidal rule leaves junction
+* charge current in the pnps' base currents at the operating point, which makes
+* their base noise several times too large at ff, 125 C.
+.options method=gear
+
 .control
 
 * Reach the operating point by a transient start-up from zero with the
