@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics check test signoff pending plots clean
+.PHONY: all netlists schematics check test signoff pending plots clean crossings
 
 all: netlists build/spice/dualrange_bandgap_loop.spice
 	@echo "VREF at typical, default code:"
@@ -54,3 +54,12 @@ clean:
 # drift plot for the documents, from the last sign-off run
 plots:
 	$(PYTHON) tools/plot_drift.py doc/drift.png
+
+# shortest case of every bench at the crossings, and the untrimmed drift at
+# codes 0 and 31 at ss_cold, outside CI
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_res_low,ff_res_high
+crossings: netlists build/spice/dualrange_bandgap_loop.spice
+	signoff sim signoff/outside_ci/crossings.toml operating supply psrr loop startup noise trim drift \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings -j 2 | grep '^row'
+	signoff sim signoff/outside_ci/crossings.toml drift_code0 drift_code31 \
+	    --corner ss_cold --samples 0 --out build/crossings -j 2 | grep '^row'

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Box-method drift after a one-point trim at 27 C."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -29,13 +30,26 @@ def sweep(header, netlist, folder, range_select, code):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--code', type=int, choices=range(32), metavar='0..31',
+                        help='sweep at this code instead of the one the trim finds')
+    arguments = parser.parse_args()
+
     header, netlist, folder = ngspice.signoff_paths()
-    code, _ = trim(header, netlist, folder)
+    if arguments.code is None:
+        code, _ = trim(header, netlist, folder)
+    else:
+        code = arguments.code
     print(f'trim_code = {code}')
 
     for range_select, name in ((0, 'tc_1v0_ppm'), (1, 'tc_0v6_ppm')):
         temperatures, vref = sweep(header, netlist, folder, range_select, code)
         low, high = WINDOWS[range_select]
+
+        # Widen the window by the trim range at a code given from outside
+        if arguments.code is not None:
+            centre = (low + high) / 2
+            low, high = low - 0.06 * centre, high + 0.06 * centre
 
         # A point outside the corner window is a dead or false state, not drift.
         outside = (vref < low) | (vref > high)
