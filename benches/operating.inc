@@ -1,7 +1,7 @@
 * operating bench: start-up on a supply ramp, range low, then high while running
 
 .include ../spice/dualrange_bandgap.spice
-.param range_select=0 code=17
+.param range_select=0 code={default_code}
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
 

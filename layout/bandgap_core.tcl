@@ -378,7 +378,7 @@ for {set index 0} {$index < $R1_GENERIC_STRIPS} {incr index} {
     lappend generic_order {*}[expr {$index % 2 ? [lreverse $halves] : $halves}]
 }
 set high_order {}
-for {set index 0} {$index < 2 * $R1_HIGH_STRIPS} {incr index} {
+for {set index 0} {$index < $R1_HIGH_STRINGS * $R1_HIGH_STRIPS} {incr index} {
     lappend high_order {*}[expr {$index % 2 ? [lreverse $halves] : $halves}]
 }
 
@@ -392,7 +392,7 @@ for {set slot 0} {$slot < $total} {incr slot} {
     if {((2 * $slot + 1) * $high_count + $total) / (2 * $total) > $high_index} {
         set half [lindex $high_order $high_index]
         if {![info exists seen($half)]} {set seen($half) 0}
-        lappend slots ${half}H[expr {1 + $seen($half) % 2}]
+        lappend slots ${half}H[expr {1 + $seen($half) % $R1_HIGH_STRINGS}]
         incr seen($half)
         incr high_index
     } else {
@@ -406,7 +406,7 @@ foreach half $halves {
     lassign [dict get $half_nets $half] plus minus
     set nets(${half}G) [chain R1${half}G $R1_GENERIC_STRIPS $plus $minus bottom]
     set keys(${half}G) $generic_key
-    foreach string {1 2} {
+    for {set string 1} {$string <= $R1_HIGH_STRINGS} {incr string} {
         set nets(${half}H$string) [chain R1${half}H$string $R1_HIGH_STRIPS $plus $minus bottom]
         set keys(${half}H$string) $high_key
     }
@@ -420,7 +420,8 @@ set r1_order {}
 foreach half $halves {
     lassign [dict get $half_nets $half] plus minus
     if {$plus ni $r1_order} {lappend r1_order $plus}
-    lappend r1_order R1${half}G R1${half}H1 R1${half}H2
+    lappend r1_order R1${half}G
+    for {set string 1} {$string <= $R1_HIGH_STRINGS} {incr string} {lappend r1_order R1${half}H$string}
     if {$minus ni $r1_order} {lappend r1_order $minus}
 }
 set r1_top [strip_block $r1_strips $channel_top $r1_order]

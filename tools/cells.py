@@ -39,10 +39,11 @@ DEGENERATION_W = 1.41
 DEGENERATION_L = 1082.9     # 250 kohm a strip
 REPLICA_L = 974.5           # 225 kohm a strip
 R1_HIGH_W = 1.41
-R1_HIGH_L = 873.0           # 201 kohm a strip, five in series, two strings in parallel
+R1_HIGH_L = 1049.1           # 242 kohm a strip, five in series, three strings in parallel
 R1_HIGH_STRIPS = 5
-R1_GENERIC_W = 2.5
-R1_GENERIC_L = 986.9        # 19.4 kohm a strip, forty in series
+R1_HIGH_STRINGS = 3
+R1_GENERIC_W = 1.46
+R1_GENERIC_L = 881.9        # 30.3 kohm a strip, forty in series
 R1_GENERIC_STRIPS = 40
 UNIT_W = 5.73
 UNIT_L = 112.4              # 6.43 kohm, the one strip of R0, its trim and the output string
@@ -98,7 +99,7 @@ for unit in 'abcdefgh':
 # R1A and R1B, split at the midpoint
 for leg, top, tap in (('A', 'a', 'tap_a'), ('B', 'b', 'tap_b')):
     for half, plus, minus in (('T', top, tap), ('B', tap, 'vss')):
-        for string in (1, 2):
+        for string in range(1, R1_HIGH_STRINGS + 1):
             series(f'R1{leg}{half}H{string}', plus, minus, R1_HIGH_STRIPS,
                    lambda name, p, m: high_po(name, p, m, R1_HIGH_W, R1_HIGH_L,
                                               'high_po share 0.6 of the half, two 1.41 um strings: '
@@ -205,10 +206,21 @@ startup = [
 # trim
 
 TRIM_PORTS = ['vss', 's0', 's1', 's2', 's3', 's4', 's5', 'trim0', 'trim1', 'trim2', 'trim3', 'trim4']
+
+# The width sits between two limits. Below 150 um the R_on drift with four
+# switches on exceeds 0.05 % of R0, and above 166 um the drain and source
+# junctions that leak into the isolated p-well shunt more than 0.1 % of the
+# 16 LSB segment at ff, 125 C. A wider switch lowers the pull of vdd on R_on,
+# but its gate charge then couples the pin ripple into R0, and at 1 kHz the
+# code 31 rejection at ss, -40 C is best near 150 to 200 um.
+TRIM_W = 160        # 19 ohm at ss -40 C, 5 % of the LSB; 26 ohm drift with four on, 0.047 % of R0
+TRIM_L = 0.15       # shortest channel, least R_on and least gate charge for it
+TRIM_FINGERS = 16   # 10 um fingers share diffusions: 0.090 % leakage shunt at ff 125 C
+
 trim = [
-    mos(f'MT{bit}', 'nfet_01v8_lvt', f's{bit}', f'trim{bit}', f's{bit + 1}', 's5', 100, 0.15,
-        'W 100 and body on s5 (isolated p-well) keep R_on near 20 ohm and its supply and temperature '
-        'dependence small at ss, -40 C', fingers=10)
+    mos(f'MT{bit}', 'nfet_01v8_lvt', f's{bit}', f'trim{bit}', f's{bit + 1}', 's5', TRIM_W, TRIM_L,
+        'shorts its segment when trim high; body on s5 keeps the body bias to the few mV across the segments',
+        fingers=TRIM_FINGERS)
     for bit in range(5)
 ]
 

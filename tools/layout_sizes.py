@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cells  # noqa: E402
 
-CONSTANTS = ['DEGENERATION_W', 'DEGENERATION_L', 'REPLICA_L', 'R1_HIGH_W', 'R1_HIGH_L', 'R1_HIGH_STRIPS',
+CONSTANTS = ['DEGENERATION_W', 'DEGENERATION_L', 'REPLICA_L', 'R1_HIGH_W', 'R1_HIGH_L', 'R1_HIGH_STRIPS', 'R1_HIGH_STRINGS',
              'R1_GENERIC_W', 'R1_GENERIC_L', 'R1_GENERIC_STRIPS', 'UNIT_W', 'UNIT_L', 'R0_STRIPS',
              'STRING_STRIPS', 'STRING_TAP']
 
