@@ -16,10 +16,6 @@ def generic_po(name, plus, minus, width, length, reason):
     return (name, 'res_generic_po', dict(P=plus, M=minus), dict(W=width, L=length, mult=1), reason)
 
 
-def poly_load(name, net, width, length, reason):
-    return (name, 'poly_load.sym', dict(top=net, sub='vss'), dict(W=width, L=length), reason)
-
-
 def pnp(name, emitter, reason):
     return (name, 'pnp_05v5', dict(emitter=emitter, base='vss', collector='vss'),
             dict(model='pnp_05v5_W3p40L3p40', m=1), reason)

@@ -9,8 +9,8 @@ the larger temperature coefficient, so the CTAT gain falls with temperature and 
 cancels most of the T ln T bow of V_BE. Each CTAT resistor is split at its midpoint and the amplifier
 senses the two taps, which keeps its PMOS input pair saturated at 1.62 V, slow and cold.
 
-This is the first circuit: every block is on transistors and every row of the specification has a
-bench, but the core is not drawn yet and several rows are still open (see Results).
+Every block is on transistors, the core is drawn and extracted, every row of the specification has a
+bench, and several rows are still open (see Results).
 
 ## Block diagram
 
@@ -56,48 +56,57 @@ so a high pin carries the supply ripple.
 ## Results
 
 All figures come from `signoff run signoff/bandgap.toml` and `signoff run
-signoff/bandgap_crossings.toml` on the schematic (xschem netlists with junction areas and estimated
-wire and poly loads, no extracted layout), at the corners of the specification: tt (1.8 V, 27 C),
+signoff/bandgap_crossings.toml`, with the core simulated from its C-only extraction and the other
+cells as xschem netlists with junction areas, at the corners of the specification: tt (1.8 V, 27 C),
 ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 125 C). Where a
 row has both ranges the worse is given unless both are listed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| vref_1v0_typical | 990 to 1010 mV | 999.7 | | | met |
-| vref_0v6_typical | 594 to 606 mV | 599.8 | | | met |
-| vref_1v0_corners | 970 to 1030 mV | 999.7 | 986.3 | 1003.0 | met |
-| vref_0v6_corners | 582 to 618 mV | 599.8 | 591.8 | 601.8 | met |
-| drift_1v0 | at most 30 ppm/C | 6.0 | 51.5 | 8.3 | pending |
-| drift_0v6 | at most 30 ppm/C | 6.0 | 51.5 | 8.3 | pending |
-| drift_1v0_typical_stretch | at most 12 ppm/C | 6.0 | | | met (stretch) |
-| drift_0v6_typical_stretch | at most 12 ppm/C | 6.0 | | | met (stretch) |
-| sigma_1v0 | at most 15 mV | 14.7 (30 samples) | | | met |
-| trimmed_1v0 | -2.5 to 2.5 mV | -1.7 to 2.0 (30 samples) | | | met |
-| trimmed_0v6 | -2.5 to 2.5 mV | -1.0 to 1.6 (30 samples) | | | met |
+| vref_1v0_typical | 990 to 1010 mV | 1000.0 | | | met |
+| vref_0v6_typical | 594 to 606 mV | 600.0 | | | met |
+| vref_1v0_corners | 970 to 1030 mV | 1000.0 | 997.9 | 993.7 | met |
+| vref_0v6_corners | 582 to 618 mV | 600.0 | 598.7 | 596.2 | met |
+| drift_1v0 | at most 30 ppm/C | 18.3 | 17.0 | 18.4 | met |
+| drift_0v6 | at most 30 ppm/C | 18.4 | 17.1 | 18.4 | met |
+| drift_1v0_typical_stretch | at most 12 ppm/C | 18.3 | | | missed (stretch) |
+| drift_0v6_typical_stretch | at most 12 ppm/C | 18.4 | | | missed (stretch) |
+| sigma_1v0 | at most 15 mV | 9.9 (30 samples) | | | met |
+| trimmed_1v0 | -2.5 to 2.5 mV | -1.7 to 1.6 (30 samples) | | | met |
+| trimmed_0v6 | -2.5 to 2.5 mV | -1.0 to 1.0 (30 samples) | | | met |
 | supply_current | at most 18 uA | 13.8 | | | met |
-| psrr_1khz | at least 45 dB | 45.8 / 50.3 | 44.2 / 48.7 | 47.3 / 51.8 | pending |
-| phase_margin | at least 50 deg | 58.1 | 54.9 | 62.3 | met |
-| startup | at most 200 us | 99.6 | 114.5 | 90.3 | met |
-| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.67 / 1.60 | 2.49 / 1.47 | 5.35 / 1.78 | missed (stretch) |
+| psrr_1khz | at least 45 dB | 46.1 / 50.6 | 44.6 / 49.1 | 47.7 / 52.1 | pending |
+| phase_margin | at least 50 deg | 42.2 / 50.4 | 46.9 / 46.9 | 39.5 / 39.3 | pending |
+| startup | at most 200 us | 109.2 | 134.5 | 97.7 | met |
+| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.63 / 1.59 | 2.45 / 1.46 | 2.92 / 1.76 | missed (stretch) |
 | model_agreement | at most 1.5 mV | | | | pending, not built |
 
-PSRR and noise are given as 1.000 V range / 0.600 V range. The start-up figure is the 10 us ramp;
-with a 1 ms ramp the output is inside 1 % before the ramp ends at every corner. The noise figure at
-ff_hot on the 1.000 V range is twice what the other corners and the 0.600 V range suggest, and is not
-explained yet.
+PSRR, phase margin and noise are given as 1.000 V range / 0.600 V range. The start-up figure is the
+10 us ramp; with a 1 ms ramp the output is inside 1 % before the ramp ends at every corner.
 
 Rows of the project's own, from the same runs:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 106.3 us worst | met |
-| psrr_1khz_code31 (all trim switches on) | at least 45 dB | 40.4 dB at ss_cold, 44.7 dB at tt, 46.1 dB at ff_hot | pending |
-| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 4.2 to 90.8, 14 samples over | pending |
-| drift_1v0_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 67.3 and 23.9 | pending |
-| drift_0v6_crossed | at most 30 ppm/C | 67.2 and 23.9 | pending |
+| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 113.6 us worst | met |
+| psrr_1khz_code31 (all trim switches on) | at least 45 dB | 40.7 dB at ss_cold, 43.9 dB at tt, 45.3 dB at ff_hot | pending |
+| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 11.5 to 73.7, 12 samples over | pending |
+| drift_1v0_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 16.6 and 15.8 | met |
+| drift_0v6_crossed | at most 30 ppm/C | 16.6 and 15.8 | met |
+| phase_margin_strips (core from the project's netlist with the generic strips' capacitance) | at least 50 deg | 31.0 at tt, 34.2 at ss_cold, 30.5 at ff_hot | pending |
 
-Every open item, and the parts not built yet (the core's layout and its analog configuration, the
-model, the second circuit fault, the layout fault and the datasheet), are listed with their reasons in
+The drawn core alone, from `signoff run signoff/bandgap_core.toml`:
+
+| Check | Result |
+|---|---|
+| DRC, kit's KLayout deck and Magic's full rules | no errors |
+| LVS | match |
+| vref_1v0_extracted, 970 to 1030 mV | 1000.0 mV at tt, 997.9 at ss_cold, 993.7 at ff_hot |
+| area | 1.60 mm2 |
+| planted fault dummy_pnp_on_s5 | caught by the LVS |
+
+Every open item, and the parts not built yet (the model, the second circuit fault and the
+datasheet), are listed with their reasons in
 `signoff/pending`, which `make check` prints.
 
 `doc/drift.png` shows the trimmed output against temperature at the three corners, plotted by
@@ -112,13 +121,66 @@ mismatch sample and holds each figure to the specification. Its last line is the
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics with xschem and prints VREF on both ranges at typical |
+| `make` | netlists the schematics with xschem, draws and extracts the core, and prints VREF on both ranges at typical |
+| `make layout` | draws the core with Magic into `build/layout/bandgap_core.gds`, extracts it and adds the generic strips' capacitance |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make schematics` | types the schematics out again from `tools/cells.py` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`. A full check took four to
 five minutes on eight cores.
+
+## Layout
+
+The core is drawn by `layout/bandgap_core.tcl`, a Magic script that places the kit's own device
+generators (the resistor and MOS PCells and the fixed pnp cell) by coordinates computed in loops, and
+wires them with no router. It takes every size from `build/layout/core_sizes.tcl`, which
+`tools/layout_sizes.py` types out of the named constants and the device table in `tools/cells.py`, so a
+change of a strip length or count reaches the layout with the next `make`. `doc/layout.png` shows the
+result.
+
+| Block | Place | Matching |
+|---|---|---|
+| R1A and R1B | top left, 1 mm strips | generic and high_po strips interleaved strip by strip, each kind in quads ABCD DCBA of the four halves, so every half shares one centroid; a dummy generic strip at each end |
+| mirror row | top right, strips above the devices | units ABO ABO, the bias units and the sense half unit in the middle, then mirrored; each unit's degeneration strips stand above it; a dummy unit with dummy strips at each end, then the cascodes, their replica and the bias sink |
+| R0, trim and output string | bottom left | one row of equal 5.73 um high_po strips, each group spread evenly over the row, a dummy at each end |
+| pnp array | bottom right | 5 x 5, Q1 in the centre, the eight Q2 units around it and a ring of 16 dummies with every terminal on vss |
+
+Each block brings its nets out on horizontal metal2 tracks, reached by metal1 stubs from the strip
+ends and by metal3 drops from the devices. Metal3 risers join the tracks to metal4 buses between the
+top and bottom rows. The bus of vss runs between those of a and b, and the tracks of the full nodes
+and of the taps are kept apart by the strings' own tracks, which cut the coupling between a and b from
+92 to 4 fF and between the taps from 111 to 1 fF against the first placement. Every port is labelled
+on metal in the top cell, every substrate tap and pnp collector is vss, and every n-well is tied to
+vdd through its guard ring. Shorted dummies are dropped by the LVS.
+
+The analog configuration `signoff/bandgap_core.toml` holds the drawn core to zero DRC errors in the
+kit's KLayout deck and Magic's full rules, to an LVS match and to vref_1v0_extracted, simulated from
+the C-only extraction with the other cells as schematics (`benches/operating_core.sp`, which shares
+`benches/operating.inc` with the operating bench). Both models configurations simulate the core from
+the same extraction. The planted fault `tests/faults/dummy_pnp_on_s5.patch` joins a corner dummy's
+emitter to s5, and the run checks that the LVS then fails.
+
+Magic gives the resistor bodies no capacitance, and the res_generic_po model has none, while the
+res_high_po model carries its own. `tools/strip_caps.py` therefore adds to each generic strip its
+p2ps capacitance, half at each end, from the extracted width and length, writes
+`build/extracted/bandgap_core_strips.spice` and prints the capacitance at the taps beside the
+schematic's former estimate. Magic puts at most 28 fF on an inner end of a generic strip, against
+137 fF for the strip's body, so it counts no body capacitance, and the res_high_po model's own p2ps
+capacitors are left as they are. At the nominal corner the taps carry:
+
+| Net | Magic | Strips at the tap | Total | Generic strips of the two halves | Former estimate |
+|---|---|---|---|---|---|
+| tap_a | 306 fF | 137 fF | 443 fF | 10.9 pF | 5.5 pF |
+| tap_b | 296 fF | 137 fF | 432 fF | 10.9 pF | 5.5 pF |
+
+The former estimate lumped half of each half's generic strips, and 40 fF of wire, on the tap.
+
+signoff does not take the project's netlist as the core's extraction, because its LVS counts the
+added p2ps loads as devices and no longer merges the strips in series. The rows therefore run on
+Magic's extraction, and the project's row phase_margin_strips runs the loop bench on the project's
+netlist instead (`benches/loop_strips.sp`). Make renames the core there to `bandgap_core_strips`,
+because signoff replaces the definition of a listed cell with its own.
 
 ## Benches
 
@@ -166,9 +228,8 @@ sign-off run checks that vref_1v0_typical then fails.
 The generic share of each R1 half is about 0.4 of its conductance (777 kohm of res_generic_po at
 2 um beside 503 kohm of res_high_po at 2.85 um). A full cancellation of the bow at tt needs about
 0.5, but the CTAT gain error at the res corners grows with the share, and a 2 um generic strip halves
-the poly CD term of a 1 um strip at four times the area. The estimated substrate capacitance of the
-generic strips (about 6.6 pF at each end of each half) is in the schematic, and it sets the loop's
-crossing near 55 kHz.
+the poly CD term of a 1 um strip at four times the area. The substrate capacitance of the generic
+strips is no longer estimated in the schematic. It comes with the drawn core (see Layout).
 
 The trim switches sit in an isolated p-well tied to s5, so they see at most the few millivolts across
 the trim segments as body bias. The trim cell's
