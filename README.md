@@ -240,5 +240,6 @@ the plan and the test or run that covers each finding are in `doc/design_review.
 
 ## Repository
 
-`tools/`, `xschem/`, `spice/`, `benches/`, `bandgap/`, `signoff/` and `tests/` hold the sources.
+`tools/`, `xschem/`, `layout/`, `spice/`, `benches/`, `bandgap/`, `signoff/` and `tests/` hold the
+sources.
 Nothing under `build/` is committed.
