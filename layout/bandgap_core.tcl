@@ -8,7 +8,7 @@ snap internal
 load bandgap_core
 box values 0 0 0 0
 
-# wire widths, track pitch and gaps, um
+# track and bus pitch, gap between strips, um
 set track_pitch 1.0
 set bus_pitch 3.0
 set strip_gap 1.7
@@ -65,6 +65,7 @@ proc device_cell {gencell args} {
         foreach cell [cellname list children bandgap_core] {
             if {[lsearch $before $cell] < 0} {set cell_of($key) $cell}
         }
+        # Box values are in internal units of 5 nm
         select cell probe_instance
         set bounds [box values]
         set half_of($key) [list [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.0025}] \
@@ -184,8 +185,8 @@ proc strip_block {strips base {order {}}} {
         }
     }
 
-    # Place strips and stub their ends to the tracks
-    set count 0
+    # Place strips and stub their ends to the tracks. The generator's end
+    # contact is centred 1.05 um inside the strip's outline.
     foreach strip $strips {
         lassign $strip key x top_net top_track bottom_net bottom_track
         place $key strip_[incr ::strip_count] $x $centre
@@ -276,8 +277,7 @@ set strip_count 0
 
 # vertical plan
 
-# Keep a vss bus between a and b, whose coupling the loop sees, and out_1v0
-# away from both
+# Keep the vss bus between a and b, and out_1v0 apart from both, for less coupling
 set bus_nets {a vss b s5 tap_a tap_b out_1v0}
 set unit_key [high_po $UNIT_W $UNIT_L]
 set unit_pitch [expr {2 * [half_width $unit_key] + $strip_gap}]
@@ -331,6 +331,9 @@ draw_tracks
 
 # pnp array: Q1 in the centre, eight Q2 around it, a ring of dummies
 
+# Step the kit's cell by its own array pitch, so neighbours share their
+# collector rings. Offsets from the cell's corner: emitter centre 3.35 um, base
+# ring 5.565 um, collector ring 6.32 um.
 set pnp_pitch 6.44
 set pnp_x0 [expr {$unit_x1 + 20.0}]
 set pnp_y0 [expr {$unit_top - 5 * $pnp_pitch - 2.0}]
@@ -373,28 +376,44 @@ set halves {AT AB BT BB}
 set half_nets {AT {a tap_a} AB {tap_a vss} BT {b tap_b} BB {tap_b vss}}
 
 # Order each kind in quads ABCD DCBA, so every half shares one centroid
-set generic_order {}
-for {set index 0} {$index < $R1_GENERIC_STRIPS} {incr index} {
-    lappend generic_order {*}[expr {$index % 2 ? [lreverse $halves] : $halves}]
+proc quads {halves count} {
+    set order {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend order {*}[expr {$index % 2 ? [lreverse $halves] : $halves}]
+    }
+    return $order
 }
-set high_order {}
-for {set index 0} {$index < $R1_HIGH_STRINGS * $R1_HIGH_STRIPS} {incr index} {
-    lappend high_order {*}[expr {$index % 2 ? [lreverse $halves] : $halves}]
-}
+set generic_order [quads $halves $R1_GENERIC_STRIPS]
 
-# Spread the high_po strips evenly among the generic ones
-set high_count [llength $high_order]
+# Spread the high_po strips evenly in mirrored pairs of slots. Each half takes
+# whole pairs; with an odd count a half, the two pairs nearest the centre are
+# split between the two halves of one leg, which leaves those centroids a
+# fraction of a slot apart.
+set high_each [expr {$R1_HIGH_STRINGS * $R1_HIGH_STRIPS}]
+set high_count [expr {4 * $high_each}]
 set total [expr {[llength $generic_order] + $high_count}]
+set pairs [expr {$high_count / 2}]
+set whole [expr {$pairs - ($high_each % 2 ? 2 : 0)}]
+set pair_order [quads $halves [expr {$whole / 4}]]
+for {set pair 0} {$pair < $pairs} {incr pair} {
+    set slot [expr {int(round(($pair + 0.5) * $total / double($high_count) - 0.5))}]
+    if {$pair < $whole} {
+        set high_at($slot) [lindex $pair_order $pair]
+        set high_at([expr {$total - 1 - $slot}]) [lindex $pair_order $pair]
+    } else {
+        set split [expr {$pair == $pairs - 1 ? {AT AB} : {BT BB}}]
+        set high_at($slot) [lindex $split 0]
+        set high_at([expr {$total - 1 - $slot}]) [lindex $split 1]
+    }
+}
 set slots {}
-set high_index 0
 set generic_index 0
 for {set slot 0} {$slot < $total} {incr slot} {
-    if {((2 * $slot + 1) * $high_count + $total) / (2 * $total) > $high_index} {
-        set half [lindex $high_order $high_index]
+    if {[info exists high_at($slot)]} {
+        set half $high_at($slot)
         if {![info exists seen($half)]} {set seen($half) 0}
         lappend slots ${half}H[expr {1 + $seen($half) % $R1_HIGH_STRINGS}]
         incr seen($half)
-        incr high_index
     } else {
         lappend slots [lindex $generic_order $generic_index]G
         incr generic_index
@@ -415,6 +434,7 @@ set keys(D) $generic_key
 set r1_pitch [expr {2 * [half_width $generic_key] + $strip_gap}]
 set r1_x0 30.0
 set r1_strips [strips_in_order $slots keys nets $r1_x0 $r1_pitch]
+
 # Separate the tracks of the full nodes and of the taps by the strings' own
 set r1_order {}
 foreach half $halves {
@@ -426,8 +446,8 @@ foreach half $halves {
 }
 set r1_top [strip_block $r1_strips $channel_top $r1_order]
 set r1_x1 [lindex [lindex $r1_strips end] 1]
-set index 0
 # Keep the long tap risers apart, with vss between them
+set index 0
 foreach net {tap_a vss tap_b a b} {riser $net [expr {$r1_x0 - 6.0 - $index * 4.0}]; incr index}
 draw_tracks
 
@@ -471,7 +491,6 @@ set track_y(upper:vdd) [expr {$device_y + 13.0}]
 set track_y(upper:vss) [expr {$device_y + 14.0}]
 set strip_base [expr {$device_y + 17.0}]
 set x [expr {$r1_x1 + 40.0}]
-set row_x0 $x
 set dummy 0
 foreach item $row {
     if {$item eq "DUMMY"} {
@@ -490,6 +509,10 @@ foreach item $row {
     }
     set x [expr {$x + [half_width $key]}]
     place $key $name $x $device_y
+
+    # Contacts of the kit's MOS generator: source and drain columns 0.145 um
+    # outside the gate, gate bars 0.32 um (nfet_01v8 0.275 um) and guard bars
+    # 0.83 um (0.785 um) beyond the channel
     set left_x [expr {$x - $length / 2.0 - 0.145}]
     set right_x [expr {$x + $length / 2.0 + 0.145}]
     set gate_below [expr {$device_y - $width / 2.0 - ($item eq "MCS" ? 0.275 : 0.32)}]

@@ -141,7 +141,7 @@ result.
 
 | Block | Place | Matching |
 |---|---|---|
-| R1A and R1B | top left, 1 mm strips | generic and high_po strips interleaved strip by strip, each kind in quads ABCD DCBA of the four halves, so every half shares one centroid; a dummy generic strip at each end |
+| R1A and R1B | top left, 1 mm strips | generic and high_po strips interleaved strip by strip, each kind in quads ABCD DCBA of the four halves over mirrored slots, so every half shares one centroid; with 15 high_po strips a half, the high_po centroids of a leg's two halves sit 0.2 (leg A) and 0.7 (leg B) of a strip pitch apart; a dummy generic strip at each end |
 | mirror row | top right, strips above the devices | units ABO ABO, the bias units and the sense half unit in the middle, then mirrored; each unit's degeneration strips stand above it; a dummy unit with dummy strips at each end, then the cascodes, their replica and the bias sink |
 | R0, trim and output string | bottom left | one row of equal 5.73 um high_po strips, each group spread evenly over the row, a dummy at each end |
 | pnp array | bottom right | 5 x 5, Q1 in the centre, the eight Q2 units around it and a ring of 16 dummies with every terminal on vss |
