@@ -104,37 +104,75 @@ for net, cap_ff in (('gate', 50), ('vcasc', 30), ('a', 30), ('b', 30), ('tap_a',
 # amplifier
 
 AMP_PORTS = ['vdd', 'vss', 'inp', 'inn', 'out', 'bias']
+FINGERS = 'ABCDEFGH'
+PAIR_W, PAIR_L = 400, 4                 # four a side, 6400 um2
+LOAD_W, LOAD_L = 40, 10                 # four a device, 1600 um2
+LOAD_R_L = 5262                         # 600 kohm at W = 2.85
+MIRROR_W, MIRROR_L = 20, 20             # eight a device, 3200 um2
+MIRROR_R_L = 6573                       # 750 kohm at W = 2.85
+
 amp = [
     mos('MNB', 'nfet_01v8', 'bias', 'bias', 'vss', 'vss', 1, 8, 'diode for the 1 uA bias leg of the core'),
     high_po('RF', 'bias', 'biasf', 0.35, 4307, '4M with CF, a 5 kHz filter'),
     mos('MCF1', 'nfet_01v8', 'vss', 'biasf', 'vss', 'vss', 20, 20,
         'MOS capacitor; filters the second-stage sink to break the local positive loop through the bias leg'),
     mos('MCF2', 'nfet_01v8', 'vss', 'biasf', 'vss', 'vss', 20, 20, 'second half of the filter capacitor'),
-    mos('MNM', 'nfet_01v8', 'pb', 'bias', 'vss', 'vss', 0.5, 8, '0.5 uA into the PMOS bias diode'),
-    mos('MPD', 'pfet_01v8_lvt', 'pb', 'pb', 'vdd', 'vdd', 2, 8, 'PMOS bias diode'),
-    mos('MPT', 'pfet_01v8_lvt', 'tail', 'pb', 'vdd', 'vdd', 6, 8, 'tail 1.5 uA, lvt so it saturates at ss 1.62 V'),
+    mos('MNM', 'nfet_01v8', 'pb', 'bias', 'vss', 'vss', 0.5, 16, '0.25 uA into the PMOS bias diode'),
+    mos('MPD', 'pfet_01v8_lvt', 'pb', 'pb', 'vdd', 'vdd', 20, 8, 'PMOS bias diode'),
+    mos('MPT1', 'pfet_01v8_lvt', 'tail', 'pb', 'vdd', 'vdd', 40, 8,
+        'tail 1 uA; W/L 10 keeps it in weak inversion, saturated on the 0.26 V that the pair leaves at ss, 1.62 V, -40 C'),
+    mos('MPT2', 'pfet_01v8_lvt', 'tail', 'pb', 'vdd', 'vdd', 40, 8, 'second half of the tail'),
+
+    # tail boost while the pair is off
+    mos('MBP', 'pfet_01v8_lvt', 'bd', 'pb', 'vdd', 'vdd', 1, 8, 'about 20 nA detector load'),
+    mos('MBD', 'nfet_01v8', 'bd', 'n1', 'vss', 'vss', 0.42, 1,
+        'detects the load diode off, so the boost runs only while the pair draws no current'),
+    mos('MBF', 'nfet_03v3_nvt', 'vdd', 'bd', 'tail', 'vss', 2, 0.9,
+        'native follower charges the pair wells on the tail, about 30 pF, within microseconds of start-up'),
 ]
+
+# input pair, wells on the common source
 for side, drain, gate in (('1', 'n1', 'inn'), ('2', 'n2', 'inp')):
-    for part in 'ABCD':
-        amp.append(mos(f'M{side}{part}', 'pfet_01v8_lvt', drain, gate, 'tail', 'vdd', 20, 20,
-                       'pair, 1600 um2 a side: the lvt pfet has 10.9 mV um of Vt mismatch'))
+    for finger in FINGERS[:4]:
+        amp.append(mos(f'M{side}{finger}', 'pfet_01v8', drain, gate, 'tail', 'tail', PAIR_W, PAIR_L,
+                       'pair, 6400 um2 a side for 0.10 mV sigma; W/L 400 in weak inversion puts the tail at '
+                       '1.36 V at ss, 1.62 V, -40 C; well on the tail keeps vdd off the taps'))
+
+# NMOS loads, each in its own p-well on its source
 for name, drain, gate in (('M3', 'n1', 'n1'), ('M4', 'n2', 'n2'), ('M6', 'y', 'n1'), ('M7', 'n3', 'n2')):
-    amp.append(mos(name, 'nfet_01v8_lvt', drain, gate, f'r{name[1]}', 'vss', 8, 8,
-                   'lvt keeps the pair drains low at ff 125 C'))
-    amp.append(high_po(f'R{name[1]}', f'r{name[1]}', 'vss', 1, 460.6,
-                       '150k degeneration cuts this mirror share of the input offset by four'))
+    source = f'r{name[1]}'
+    for finger in FINGERS[:4]:
+        amp.append(mos(f'{name}{finger}', 'nfet_01v8', drain, gate, source, source, LOAD_W, LOAD_L,
+                       'load, 1600 um2; body on source puts the gate capacitance across the degeneration, '
+                       'so the mirror pole stays near 150 kHz'))
+    amp.append(high_po(f'R{name[1]}', source, 'vss', 2.85, LOAD_R_L,
+                       '600k, 0.31 V at tt: cuts the load share of the offset by about eight; '
+                       'limited by the pair drain at ff, 125 C'))
+
+# PMOS mirror, each device in its own n-well on its source
 for name, drain, gate in (('M8', 'n3', 'n3'), ('M9', 'y', 'n3')):
-    amp.append(mos(f'{name}T', 'pfet_01v8_lvt', f'm{name[1]}', gate, 'vdd', 'vdd', 4, 20,
-                   'two in series, L 40 in strong inversion, for low gm/I and matching'))
-    amp.append(mos(f'{name}B', 'pfet_01v8_lvt', drain, gate, f'm{name[1]}', 'vdd', 4, 20, 'lower half of the stack'))
+    source = f'r{name[1]}'
+    for finger in FINGERS[:8]:
+        amp.append(mos(f'{name}{finger}', 'pfet_01v8_lvt', drain, gate, source, source, MIRROR_W, MIRROR_L,
+                       'mirror, 3200 um2, pole near 90 kHz; W/L 1 keeps the diode saturated at ff, 125 C'))
+    amp.append(high_po(f'R{name[1]}', 'vdd', source, 2.85, MIRROR_R_L,
+                       '750k, 0.39 V at tt; larger starves the load drains at ss, 1.62 V, -40 C'))
+
+# output stage on vdd
 amp += [
-    mos('M10T', 'pfet_01v8_lvt', 'm10', 'y', 'vdd', 'vdd', 10.67, 20,
-        'vdd-referenced output stage holds the mirror gate on vdd above the dominant pole'),
-    mos('M10B', 'pfet_01v8_lvt', 'out', 'y', 'm10', 'vdd', 10.67, 20, 'lower half, 2.67 times the M8 stack'),
-    mos('M11', 'nfet_01v8', 'out', 'biasf', 'vss', 'vss', 2, 8, '2 uA sink, sets the second pole'),
-    high_po('RZ', 'y', 'cz', 1, 1229.9, '400k puts the zero near the core tap poles'),
-    ('CC', 'cap_mim_m3_1', dict(c0='cz', c1='out'), dict(W=40, L=40, MF=1),
-     '3.3 pF Miller capacitor, 55 kHz loop crossing'),
+    mos('MCL', 'nfet_01v8', 'vdd', 'n3', 'y', 'vss', 0.42, 4,
+        'holds y up while the mirror is still off at start-up, so the output stage cannot lift the gate'),
+    mos('M10L', 'pfet_01v8_lvt', 's10', 'pb', 'vdd', 'vdd', 100, 4,
+        'limits the output to about 2 uA so the start-up pull-down wins; 15 mV in normal operation'),
+    mos('M10', 'pfet_01v8', 'out', 'y', 's10', 'vdd', 40, 2,
+        'weak inversion, 13 uS at 0.7 uA, for the output pole with about 25 pF of mirror gates'),
+    mos('M11', 'nfet_01v8', 'out', 'biasf', 'r11', 'vss', 7, 8, '0.7 uA sink'),
+    high_po('R11', 'r11', 'vss', 1.41, 1083, '250k degeneration'),
+    ('CC', 'cap_mim_m3_1', dict(c0='y', c1='cz'), dict(W=50, L=50, MF=1),
+     '5 pF Miller capacitor; loop crosses near 35 kHz'),
+    high_po('RZ', 'cz', 'out', 0.69, 2331,
+            '1.1M zero near the tap poles; on the output side, because its substrate capacitance on y '
+            'would stop the gate following vdd'),
 ]
 
 # start-up
