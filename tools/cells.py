@@ -32,23 +32,23 @@ CORE_PORTS = ['vdd', 'vss', 'gate', 'tap_a', 'tap_b', 'bias', 'sense',
 
 MIRROR = 'pfet_01v8_lvt'
 CASCODE = 'pfet_01v8_lvt'
-DEGENERATION_L = 1537.5     # 500 kohm at W = 1
+DEGENERATION_L = 460.6      # 150 kohm at W = 1
 R1_HIGH_L = 4413            # 503 kohm at W = 2.85
-R1_GENERIC_L = 39400        # 777 kohm at W = 2.5
+R1_GENERIC_L = 31328        # 755 kohm at W = 2
 LSB_L = 2.59                # 410 ohm at W = 2.85
 
 core = []
 
-# mirror units, 0.5 uA each
-for leg, drain, count in (('a', 'ca', 4), ('b', 'cb', 4), ('o', 'co', 4), ('bi', 'bias', 2)):
+# mirror units, 1 uA each
+for leg, drain, count in (('a', 'ca', 2), ('b', 'cb', 2), ('o', 'co', 2), ('bi', 'bias', 1)):
     for unit in range(1, count + 1):
-        suffix = f'{leg}{unit}'
+        suffix = f'{leg}{unit}' if count > 1 else leg
         core.append(high_po(f'RD{suffix.upper()}', 'vdd', f'd{suffix}', 1, DEGENERATION_L,
-                            '500k degeneration, 0.25 V at 0.5 uA'))
-        core.append(mos(f'MM{suffix.upper()}', MIRROR, drain, 'gate', f'd{suffix}', 'vdd', 20, 20,
-                        'unit 0.5 uA, 400 um2 for matching'))
-core.append(high_po('RDSE', 'vdd', 'dse', 1, 3075.9, '1M, same 0.25 V drop at half a unit'))
-core.append(mos('MMSE', MIRROR, 'cse', 'gate', 'dse', 'vdd', 10, 20, 'half unit, 0.25 uA for the start-up sense'))
+                            '150k degeneration, 0.15 V at 1 uA, for 0.5 % leg matching'))
+        core.append(mos(f'MM{suffix.upper()}', MIRROR, drain, 'gate', f'd{suffix}', 'vdd', 8, 8,
+                        'unit 1 uA, W/L 1 keeps Vov near 0.16 V so it saturates at ss 1.62 V; 64 um2 for matching'))
+core.append(high_po('RDSE', 'vdd', 'dse', 1, 1845.2, '600k, same 0.15 V drop at a quarter unit'))
+core.append(mos('MMSE', MIRROR, 'cse', 'gate', 'dse', 'vdd', 2, 8, 'quarter unit, 0.25 uA for the start-up sense'))
 
 # cascodes and their bias
 for leg, source, drain in (('A', 'ca', 'a'), ('B', 'cb', 'b'), ('O', 'co', 'out_1v0')):
@@ -73,11 +73,11 @@ for leg, top, tap in (('A', 'a', 'tap_a'), ('B', 'b', 'tap_b')):
     for half, plus, minus in (('T', top, tap), ('B', tap, 'vss')):
         core.append(high_po(f'R1{leg}{half}H', plus, minus, 2.85, R1_HIGH_L,
                             'high_po share 0.6 of the half conductance'))
-        core.append(generic_po(f'R1{leg}{half}G', plus, minus, 2.5, R1_GENERIC_L,
+        core.append(generic_po(f'R1{leg}{half}G', plus, minus, 2, R1_GENERIC_L,
                                'generic share f near 0.4 of the half conductance (777k); 2 um halves the poly CD term'))
         for end, net in (('P', plus), ('M', minus)):
             if net != 'vss':
-                core.append(poly_load(f'CP{leg}{half}{end}', net, 2.5, R1_GENERIC_L / 2,
+                core.append(poly_load(f'CP{leg}{half}{end}', net, 2, R1_GENERIC_L / 2,
                                       'estimated substrate load of half the generic strip'))
 
 # R0 and its trim segments, counted in LSB units
