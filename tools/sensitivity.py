@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +32,7 @@ RESISTOR_COEFFICIENT = {'res_high_po': 2.06, 'res_generic_po': 12.0}
 PNP_IS_SIGMA = 0.22
 
 # central difference steps
-STEP = {'gate': 1.0, 'resistor': 1.0, 'pnp': 1.0}
+STEP = {'gate': 1.0, 'resistor': 0.2, 'pnp': 1.0}
 UNIT = {'gate': 'mV', 'resistor': '%', 'pnp': '% Is'}
 
 SPICEINIT = """set num_threads=1
@@ -51,49 +52,66 @@ HEADER_FILES = [
 
 TAP = 'string 60 % tap ratio'
 TAP_RATIO = 0.6
+DEFAULT_CODE = int(re.search(r'default_code=(\d+)', (ROOT / 'benches/pins.inc').read_text())[1])
 
-# Each contributor: label, cell, kind, devices with their weights. A gate
-# group shares one source in series with its common gate; every resistor or
-# pnp of a group gets its own series source, scaled by its weight.
-CONTRIBUTORS = [
-    ('amplifier pair, inn side (M1A to M1D)', 'bandgap_amp', 'gate', ['M1A', 'M1B', 'M1C', 'M1D']),
-    ('amplifier pair, inp side (M2A to M2D)', 'bandgap_amp', 'gate', ['M2A', 'M2B', 'M2C', 'M2D']),
-    ('amplifier load M3', 'bandgap_amp', 'gate', ['M3']),
-    ('amplifier load M4', 'bandgap_amp', 'gate', ['M4']),
-    ('second-stage mirror M6', 'bandgap_amp', 'gate', ['M6']),
-    ('second-stage mirror M7', 'bandgap_amp', 'gate', ['M7']),
-    ('second-stage mirror M8 stack', 'bandgap_amp', 'gate', ['M8T', 'M8B']),
-    ('second-stage mirror M9 stack', 'bandgap_amp', 'gate', ['M9T', 'M9B']),
-    ('load degeneration R3', 'bandgap_amp', 'resistor', ['R3']),
-    ('load degeneration R4', 'bandgap_amp', 'resistor', ['R4']),
-    ('mirror degeneration R6', 'bandgap_amp', 'resistor', ['R6']),
-    ('mirror degeneration R7', 'bandgap_amp', 'resistor', ['R7']),
-    ('leg A mirror units', 'bandgap_core', 'gate', ['MMA1', 'MMA2']),
-    ('leg B mirror units', 'bandgap_core', 'gate', ['MMB1', 'MMB2']),
-    ('output leg mirror units', 'bandgap_core', 'gate', ['MMO1', 'MMO2']),
-    ('leg A degeneration', 'bandgap_core', 'resistor', ['RDA1', 'RDA2']),
-    ('leg B degeneration', 'bandgap_core', 'resistor', ['RDB1', 'RDB2']),
-    ('output leg degeneration', 'bandgap_core', 'resistor', ['RDO1', 'RDO2']),
-    ('leg A cascode', 'bandgap_core', 'gate', ['MCA']),
-    ('leg B cascode', 'bandgap_core', 'gate', ['MCB']),
-    ('output leg cascode', 'bandgap_core', 'gate', ['MCO']),
-    ('R1A top half, high_po', 'bandgap_core', 'resistor', ['R1ATH']),
-    ('R1A top half, generic', 'bandgap_core', 'resistor', ['R1ATG']),
-    ('R1A bottom half, high_po', 'bandgap_core', 'resistor', ['R1ABH']),
-    ('R1A bottom half, generic', 'bandgap_core', 'resistor', ['R1ABG']),
-    ('R1B top half, high_po', 'bandgap_core', 'resistor', ['R1BTH']),
-    ('R1B top half, generic', 'bandgap_core', 'resistor', ['R1BTG']),
-    ('R1B bottom half, high_po', 'bandgap_core', 'resistor', ['R1BBH']),
-    ('R1B bottom half, generic', 'bandgap_core', 'resistor', ['R1BBG']),
-    ('R0 fixed part', 'bandgap_core', 'resistor', ['R0']),
-    ('R0 trim units in series (code 17)', 'bandgap_core', 'resistor',
-     [f'RT{bit}_{index}' for bit in (1, 2, 3) for index in range(2 ** bit)]),
-    ('R_out (string RS1 to RS5)', 'bandgap_core', 'resistor', ['RS1', 'RS2', 'RS3', 'RS4', 'RS5']),
-    (TAP, 'bandgap_core', 'resistor',
-     [('RS1', -1.5), ('RS2', -1.5), ('RS3', 1.0), ('RS4', 1.0), ('RS5', 1.0)]),
-    ('Q1', 'bandgap_core', 'pnp', ['Q1']),
-    ('Q2 units (all eight)', 'bandgap_core', 'pnp', [f'Q2{unit}' for unit in 'ABCDEFGH']),
-]
+
+def group(cell, pattern):
+    """Return the devices of a cell whose names match the pattern exactly."""
+    return [entry[0] for entry in CELLS[cell][1] if re.fullmatch(pattern, entry[0])]
+
+
+def string_units():
+    """Return the output string's units from out_1v0 down, and how many sit above out_0v6."""
+    units = group('bandgap_core', r'RS\d+')
+    above = next(index for index, name in enumerate(units)
+                 if any(entry[0] == name and 'out_0v6' in entry[2].values() for entry in CELLS['bandgap_core'][1]))
+    return units, above
+
+
+def trim_units_in_series(code):
+    """Return the trim units of the segments that the code leaves in series."""
+    return [name for bit in range(5) if not (code >> bit) & 1 for name in group('bandgap_core', rf'RT{bit}_\d+')]
+
+
+def contributors():
+    """Each contributor: label, cell, kind, devices with their weights. A gate group shares one
+    source in series with its common gate; every resistor or pnp of a group gets its own series
+    source, scaled by its weight."""
+    amp = 'bandgap_amp'
+    core = 'bandgap_core'
+    entries = [
+        ('amplifier pair, inn side', amp, 'gate', group(amp, r'M1[A-Z]?')),
+        ('amplifier pair, inp side', amp, 'gate', group(amp, r'M2[A-Z]?')),
+    ]
+    for name, role in (('M3', 'load'), ('M4', 'load'), ('M6', 'second-stage mirror'),
+                       ('M7', 'second-stage mirror'), ('M8', 'second-stage mirror'),
+                       ('M9', 'second-stage mirror')):
+        entries.append((f'amplifier {role} {name}', amp, 'gate', group(amp, rf'{name}[A-Z]?')))
+    for name in ('R3', 'R4', 'R6', 'R7', 'R8', 'R9'):
+        entries.append((f'amplifier degeneration {name}', amp, 'resistor', group(amp, name)))
+    for leg, label in (('A', 'leg A'), ('B', 'leg B'), ('O', 'output leg')):
+        entries += [
+            (f'{label} mirror units', core, 'gate', group(core, rf'MM{leg}\d+')),
+            (f'{label} degeneration', core, 'resistor', group(core, rf'RD{leg}\d+_\d+')),
+            (f'{label} cascode', core, 'gate', group(core, rf'MC{leg}')),
+        ]
+    for leg in 'AB':
+        for half, label in (('T', 'top'), ('B', 'bottom')):
+            entries += [
+                (f'R1{leg} {label} half, high_po', core, 'resistor', group(core, rf'R1{leg}{half}H\d+_\d+')),
+                (f'R1{leg} {label} half, generic', core, 'resistor', group(core, rf'R1{leg}{half}G_\d+')),
+            ]
+    units, above = string_units()
+    entries += [
+        ('R0 fixed part', core, 'resistor', group(core, r'R0_\d+')),
+        (f'R0 trim units in series (code {DEFAULT_CODE})', core, 'resistor', trim_units_in_series(DEFAULT_CODE)),
+        ('R_out (the whole string)', core, 'resistor', units),
+        (TAP, core, 'resistor', [(name, -TAP_RATIO / (1 - TAP_RATIO)) for name in units[:above]]
+         + [(name, 1.0) for name in units[above:]]),
+        ('Q1', core, 'pnp', ['Q1']),
+        ('Q2 units (all eight)', core, 'pnp', group(core, r'Q2[A-Z]')),
+    ]
+    return [entry for entry in entries if entry[3]]
 
 
 class SensitivityError(RuntimeError):
@@ -121,8 +139,9 @@ def sigma(label, cell, kind, devices):
         coefficient = VTH_COEFFICIENT[symbol] if kind == 'gate' else RESISTOR_COEFFICIENT[symbol]
         values.append(coefficient / area)
     if label == TAP:
-        top = np.hypot(*values[:2]) / 2
-        bottom = math.sqrt(sum(value ** 2 for value in values[2:])) / 3
+        above = sum(1 for _, weight in weighted(devices) if weight < 0)
+        top = values[0] / math.sqrt(above)
+        bottom = values[0] / math.sqrt(len(values) - above)
         return (1 - TAP_RATIO) * math.hypot(top, bottom)
     if len(set(values)) != 1:
         raise SensitivityError(f'{label}: devices of unequal size in one group')
@@ -231,7 +250,7 @@ def simulate(name, cells, header):
     (folder / '.spiceinit').write_text(SPICEINIT)
     netlist = folder / 'cells.spice'
     netlist.write_text(''.join(cells[cell] for cell in CELLS))
-    text = ngspice.deck(header, netlist, 0, 17, control())
+    text = ngspice.deck(header, netlist, 0, DEFAULT_CODE, control())
     try:
         output = ngspice.run(text, folder, name)
     except ngspice.SimulationError as failure:
@@ -304,13 +323,13 @@ def main():
     parser.add_argument('--only', help='run only contributors whose label contains this text')
     arguments = parser.parse_args()
 
-    contributors = [entry for entry in CONTRIBUTORS if not arguments.only or arguments.only in entry[0]]
+    selected = [entry for entry in contributors() if not arguments.only or arguments.only in entry[0]]
     cells = read_cells()
     header = write_header()
 
     # build one run for the nominal circuit and two for each contributor
     jobs = [('nominal', dict(cells))]
-    for index, (label, cell, kind, devices) in enumerate(contributors):
+    for index, (label, cell, kind, devices) in enumerate(selected):
         for sign, suffix in ((1, 'up'), (-1, 'down')):
             changed = dict(cells)
             changed[cell] = perturb(cells[cell], f'p{index}', label, kind, devices, sign * STEP[kind])
@@ -325,7 +344,7 @@ def main():
 
     nominal = runs['nominal']
     order = []
-    for index, (label, *_rest) in enumerate(contributors):
+    for index, (label, *_rest) in enumerate(selected):
         judged = 1 if label == TAP else 0
         order += [(f'c{index:02d}_up', judged), (f'c{index:02d}_down', judged)]
     check_repeats(runs, nominal, order)
@@ -335,7 +354,7 @@ def main():
     # table of sensitivities, sigma at the output and slope after trim
     rows = []
     total_sigma = total_slope = 0.0
-    for index, (label, cell, kind, devices) in enumerate(contributors):
+    for index, (label, cell, kind, devices) in enumerate(selected):
         judged = 1 if label == TAP else 0
         up, down = runs[f'c{index:02d}_up'], runs[f'c{index:02d}_down']
         slopes = [(up[t][judged] - down[t][judged]) * 1000 / (2 * STEP[kind]) for t in TEMPERATURES]
