@@ -1,6 +1,6 @@
 * loop gain at the amplifier output by double injection
 .include ../build/spice/dualrange_bandgap_loop.spice
-.param range_select=0 code=17 inject_v=1 inject_i=0
+.param range_select=0 code={default_code} inject_v=1 inject_i=0
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap_loop
 rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}
@@ -9,6 +9,11 @@ vsupply source 0 dc {vdd}
 rsupply source vdd 10
 .options num_threads=1
 
+* Integrate the start-up with gear, because the trapezoidal rule leaves junction
+* charge current in the pnps' base currents at the operating point, which makes
+* their base noise several times too large at ff, 125 C.
+.options method=gear
+
 .control
 
 * Reach the operating point by a transient start-up from zero with the
@@ -16,16 +21,8 @@ rsupply source vdd 10
 optran 0 0 0 0.5u 400u 0
 op
 let vref_op = v(vref)
-let target = 1.0 - 0.4*v(rangesel)
-* widen the window by the trim range away from the default code, and by
-* five sigma of the 15 mV mismatch limit on a mismatch sample
-let window = 0.03
-if abs(v(codesel) - 17) > 0.5
-  let window = window + 0.06
-end
-if v(mismatch) > 0.5
-  let window = window + 0.075
-end
+let target = v(target)
+let window = v(window)
 
 * voltage injection
 ac dec 20 1 100meg
