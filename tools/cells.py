@@ -207,10 +207,10 @@ amp += [
         'weak inversion, 13 uS at 0.7 uA, for the output pole with about 25 pF of mirror gates'),
     mos('M11', 'nfet_01v8', 'out', 'biasf', 'r11', 'vss', 7, 8, '0.7 uA sink'),
     high_po('R11', 'r11', 'vss', 1.41, 1083, '250k degeneration'),
-    ('CC', 'cap_mim_m3_1', dict(c0='y', c1='cz'), dict(W=50, L=50, MF=1),
-     '5 pF Miller capacitor; loop crosses near 35 kHz'),
-    high_po('RZ', 'cz', 'out', 0.69, 2331,
-            '1.1M zero near the tap poles; on the output side, because its substrate capacitance on y '
+    ('CC', 'cap_mim_m3_1', dict(c0='y', c1='cz'), dict(W=60, L=60, MF=1),
+     '7 pF Miller capacitor; loop crosses near 30 kHz'),
+    high_po('RZ', 'cz', 'out', 0.69, 2000,
+            '950k zero near the tap poles; on the output side, because its substrate capacitance on y '
             'would stop the gate following vdd'),
 ]
 
