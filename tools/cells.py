@@ -159,7 +159,8 @@ amp = [
     mos('MNM', 'nfet_01v8', 'pb', 'bias', 'vss', 'vss', 0.5, 16, '0.25 uA into the PMOS bias diode'),
     mos('MPD', 'pfet_01v8_lvt', 'pb', 'pb', 'vdd', 'vdd', 20, 8, 'PMOS bias diode'),
     mos('MPT1', 'pfet_01v8_lvt', 'tail', 'pb', 'vdd', 'vdd', 40, 8,
-        'tail 1 uA; W/L 10 keeps it in weak inversion, saturated on the 0.26 V that the pair leaves at ss, 1.62 V, -40 C'),
+        'tail 1 uA; W/L 10 keeps it in weak inversion, saturated on the 0.26 V that the pair leaves '
+        'at ss, 1.62 V, -40 C'),
     mos('MPT2', 'pfet_01v8_lvt', 'tail', 'pb', 'vdd', 'vdd', 40, 8, 'second half of the tail'),
 
     # tail boost while the pair is off
@@ -174,8 +175,8 @@ amp = [
 for side, drain, gate in (('1', 'n1', 'inn'), ('2', 'n2', 'inp')):
     for finger in FINGERS[:4]:
         amp.append(mos(f'M{side}{finger}', 'pfet_01v8', drain, gate, 'tail', 'tail', PAIR_W, PAIR_L,
-                       'pair, 6400 um2 a side for 0.10 mV sigma; W/L 400 in weak inversion puts the tail at '
-                       '1.36 V at ss, 1.62 V, -40 C; well on the tail keeps vdd off the taps'))
+                       'pair, 6400 um2 a side for 0.10 mV sigma; W/L 400 in weak inversion leaves the tail '
+                       '0.26 V at ss, 1.62 V, -40 C; the well on the tail keeps vdd off the taps'))
 
 # NMOS loads, each in its own p-well on its source
 for name, drain, gate in (('M3', 'n1', 'n1'), ('M4', 'n2', 'n2'), ('M6', 'y', 'n1'), ('M7', 'n3', 'n2')):
@@ -185,28 +186,29 @@ for name, drain, gate in (('M3', 'n1', 'n1'), ('M4', 'n2', 'n2'), ('M6', 'y', 'n
                        'load, 1600 um2; body on source puts the gate capacitance across the degeneration, '
                        'so the mirror pole stays near 150 kHz'))
     amp.append(high_po(f'R{name[1]}', source, 'vss', 2.85, LOAD_R_L,
-                       '600k, 0.31 V at tt: cuts the load share of the offset by about eight; '
-                       'limited by the pair drain at ff, 125 C'))
+                       '600k, 0.31 V at tt, cuts the load share of the offset about eight times; '
+                       'the pair drain at ff, 125 C allows no more'))
 
 # PMOS mirror, each device in its own n-well on its source
 for name, drain, gate in (('M8', 'n3', 'n3'), ('M9', 'y', 'n3')):
     source = f'r{name[1]}'
     for finger in FINGERS[:8]:
         amp.append(mos(f'{name}{finger}', 'pfet_01v8_lvt', drain, gate, source, source, MIRROR_W, MIRROR_L,
-                       'mirror, 3200 um2, pole near 90 kHz; W/L 1 keeps the diode saturated at ff, 125 C'))
+                       'mirror, 3200 um2 with its pole near 90 kHz; W/L 1 keeps the diode saturated '
+                       'at ff, 125 C'))
     amp.append(high_po(f'R{name[1]}', 'vdd', source, 2.85, MIRROR_R_L,
-                       '750k, 0.39 V at tt; larger starves the load drains at ss, 1.62 V, -40 C'))
+                       '750k, 0.39 V at tt; more would starve the load drains at ss, 1.62 V, -40 C'))
 
 # output stage on vdd
 amp += [
     mos('MCL', 'nfet_01v8', 'vdd', 'n3', 'y', 'vss', 0.42, 4,
         'holds y up while the mirror is still off at start-up, so the output stage cannot lift the gate'),
     mos('M10L', 'pfet_01v8_lvt', 's10', 'pb', 'vdd', 'vdd', 100, 4,
-        'limits the output to about 2 uA so the start-up pull-down wins; 15 mV in normal operation'),
+        'limits the output to about 2.5 uA, so the start-up pull-down wins; drops 15 mV in normal operation'),
     mos('M10', 'pfet_01v8', 'out', 'y', 's10', 'vdd', 40, 2,
-        'weak inversion, 13 uS at 0.7 uA, for the output pole with about 25 pF of mirror gates'),
+        'weak inversion, 13 uS at 0.7 uA, keeps the output pole high under the core mirror gates'),
     mos('M11', 'nfet_01v8', 'out', 'biasf', 'r11', 'vss', 7, 8, '0.7 uA sink'),
-    high_po('R11', 'r11', 'vss', 1.41, 1083, '250k degeneration'),
+    high_po('R11', 'r11', 'vss', 1.41, 1083, '250k degeneration, so the sink hardly moves with the gate'),
     ('CC', 'cap_mim_m3_1', dict(c0='y', c1='cz'), dict(W=60, L=60, MF=1),
      '7 pF Miller capacitor; loop crosses near 30 kHz'),
     high_po('RZ', 'cz', 'out', 0.69, 2000,
