@@ -54,11 +54,12 @@ def main():
                 size = parameters(fields)
                 strips.append((fields[1], fields[2], float(size['w']), float(size['l'])))
 
-    # A node between two strips of a series string is used by those two alone
-    inner = {node for strip in strips for node in strip[:2] if uses[node] == 2}
     if not strips:
         print(f'error: no res_generic_po strip in {arguments.extracted}', file=sys.stderr)
         return 1
+
+    # A node between two strips of a series string is used by those two alone
+    inner = {node for strip in strips for node in strip[:2] if uses[node] == 2}
 
     # Check on the inner strip ends that Magic gave the strip bodies nothing
     end_ff = max(magic_ff[node] for node in inner)
