@@ -65,20 +65,20 @@ row has both ranges the worse is given unless both are listed.
 |---|---|---|---|---|---|
 | vref_1v0_typical | 990 to 1010 mV | 1000.0 | | | met |
 | vref_0v6_typical | 594 to 606 mV | 600.0 | | | met |
-| vref_1v0_corners | 970 to 1030 mV | 1000.0 | 997.9 | 993.7 | met |
-| vref_0v6_corners | 582 to 618 mV | 600.0 | 598.7 | 596.2 | met |
-| drift_1v0 | at most 30 ppm/C | 18.3 | 17.0 | 18.4 | met |
-| drift_0v6 | at most 30 ppm/C | 18.4 | 17.1 | 18.4 | met |
-| drift_1v0_typical_stretch | at most 12 ppm/C | 18.3 | | | missed (stretch) |
-| drift_0v6_typical_stretch | at most 12 ppm/C | 18.4 | | | missed (stretch) |
-| sigma_1v0 | at most 15 mV | 9.9 (30 samples) | | | met |
-| trimmed_1v0 | -2.5 to 2.5 mV | -1.7 to 1.6 (30 samples) | | | met |
-| trimmed_0v6 | -2.5 to 2.5 mV | -1.0 to 1.0 (30 samples) | | | met |
-| supply_current | at most 18 uA | 13.8 | | | met |
-| psrr_1khz | at least 45 dB | 46.1 / 50.6 | 44.6 / 49.1 | 47.7 / 52.1 | pending |
-| phase_margin | at least 50 deg | 42.2 / 50.4 | 46.9 / 46.9 | 39.5 / 39.3 | pending |
-| startup | at most 200 us | 109.2 | 134.5 | 97.7 | met |
-| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.63 / 1.59 | 2.45 / 1.46 | 2.92 / 1.76 | missed (stretch) |
+| vref_1v0_corners | 970 to 1030 mV | 1000.0 | 996.8 | 995.6 | met |
+| vref_0v6_corners | 582 to 618 mV | 600.0 | 598.1 | 597.4 | met |
+| drift_1v0 | at most 30 ppm/C | 18.8 | 11.8 | 16.7 | met |
+| drift_0v6 | at most 30 ppm/C | 18.9 | 11.8 | 16.7 | met |
+| drift_1v0_typical_stretch | at most 12 ppm/C | 18.8 | | | missed (stretch) |
+| drift_0v6_typical_stretch | at most 12 ppm/C | 18.9 | | | missed (stretch) |
+| sigma_1v0 | at most 15 mV | 2.7 (30 samples) | | | met |
+| trimmed_1v0 | -2.5 to 2.5 mV | -1.5 to 1.5 (30 samples) | | | met |
+| trimmed_0v6 | -2.5 to 2.5 mV | -0.8 to 0.9 (30 samples) | | | met |
+| supply_current | at most 18 uA | 11.3 | | | met |
+| psrr_1khz | at least 45 dB | 59.5 / 63.9 | 51.8 / 56.3 | 59.9 / 64.3 | met |
+| phase_margin | at least 50 deg | 77.6 / 78.2 | 80.4 / 80.3 | 73.7 / 72.8 | met |
+| startup | at most 200 us | 88.4 | 147.8 | 61.7 | met |
+| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.33 / 1.40 | 2.25 / 1.35 | 2.46 / 1.47 | missed (stretch) |
 | model_agreement | at most 1.5 mV | | | | pending, not built |
 
 PSRR, phase margin and noise are given as 1.000 V range / 0.600 V range. The start-up figure is the
@@ -88,12 +88,12 @@ Rows of the project's own, from the same runs:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 113.6 us worst | met |
-| psrr_1khz_code31 (all trim switches on) | at least 45 dB | 40.7 dB at ss_cold, 43.9 dB at tt, 45.3 dB at ff_hot | pending |
-| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 11.5 to 73.7, 12 samples over | pending |
-| drift_1v0_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 16.6 and 15.8 | met |
-| drift_0v6_crossed | at most 30 ppm/C | 16.6 and 15.8 | met |
-| phase_margin_strips (core from the project's netlist with the generic strips' capacitance) | at least 50 deg | 31.0 at tt, 34.2 at ss_cold, 30.5 at ff_hot | pending |
+| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 92.4 us worst | met |
+| psrr_1khz_code31 (all trim switches on) | at least 45 dB | 44.3 dB at ss_cold, 51.8 dB at tt, 52.6 dB at ff_hot | pending |
+| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 10.6 to 42.5, 6 samples over | pending |
+| drift_1v0_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 12.8 and 9.3 | met |
+| drift_0v6_crossed | at most 30 ppm/C | 12.8 and 9.3 | met |
+| phase_margin_strips (core from the project's netlist with the generic strips' capacitance) | at least 50 deg | 75.9 at tt, 75.9 at ss_cold, 74.3 at ff_hot | met |
 
 The drawn core alone, from `signoff run signoff/bandgap_core.toml`:
 
@@ -101,7 +101,7 @@ The drawn core alone, from `signoff run signoff/bandgap_core.toml`:
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no errors |
 | LVS | match |
-| vref_1v0_extracted, 970 to 1030 mV | 1000.0 mV at tt, 997.9 at ss_cold, 993.7 at ff_hot |
+| vref_1v0_extracted, 970 to 1030 mV | 1000.0 mV at tt, 996.8 at ss_cold, 995.6 at ff_hot |
 | area | 1.60 mm2 |
 | planted fault dummy_pnp_on_s5 | caught by the LVS |
 
@@ -127,8 +127,11 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make schematics` | types the schematics out again from `tools/cells.py` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. A full check took four to
-five minutes on eight cores.
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. On two cores (`-j 2`),
+`signoff run` took 51 minutes for `signoff/bandgap.toml`, most of it the drift bench on the 30
+mismatch samples, 2 minutes for `signoff/bandgap_crossings.toml` and 24 s for
+`signoff/bandgap_core.toml`. `make layout` takes about 6 s, of which Magic draws for 1 s and the
+extraction takes 5 s.
 
 ## Layout
 
@@ -171,8 +174,8 @@ capacitors are left as they are. At the nominal corner the taps carry:
 
 | Net | Magic | Strips at the tap | Total | Generic strips of the two halves | Former estimate |
 |---|---|---|---|---|---|
-| tap_a | 306 fF | 137 fF | 443 fF | 10.9 pF | 5.5 pF |
-| tap_b | 296 fF | 137 fF | 432 fF | 10.9 pF | 5.5 pF |
+| tap_a | 311 fF | 137 fF | 448 fF | 10.9 pF | 5.5 pF |
+| tap_b | 295 fF | 137 fF | 431 fF | 10.9 pF | 5.5 pF |
 
 The former estimate lumped half of each half's generic strips, and 40 fF of wire, on the tap.
 
