@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each note gives what went wrong while the first circuit was designed, why, and what was changed. The
+Each note gives what went wrong while the circuit was designed, why, and what was changed. The
 figures come from ngspice runs of the circuit as it stood at the time, at the corner named, not from
-the committed schematic.
+the committed schematic. The first part covers the first circuit. The second covers the work on
+corners and mismatch, and the third the drawn core.
 
 Start-up current into the tap
 -----------------------------
@@ -96,3 +97,93 @@ added inside the start-up loop made it oscillate with the main loop. The start-u
 comparator with a fixed reference current and a gain stage, and it steers a 0.8 pF kick node up or down
 at about 18 mV/us, so the release fades in over tens of microseconds and the amplifier takes over
 smoothly. Its pull-down sinks two to three times what the amplifier can source.
+
+Corners and mismatch
+====================
+
+Output string of the wrong length
+---------------------------------
+
+The first set of equal unit strips had 85 units in the output string, 1.7 % more than the first
+circuit's R_out. The trim then took 17 mV of PTAT voltage out at tt and left a slope of -74 ppm/C.
+Because the string, R0 and the trim are now whole numbers of one unit, the PTAT share is set by the
+counts (75 string units, eight fixed R0 units and the default code) and only the CTAT gain by R1's
+length.
+
+Large generic share at the res corners
+--------------------------------------
+
+With a generic share of 0.4, res low moved the CTAT gain by about 1 % from tt, so the trimmed slopes
+at the five process combinations spread over 37 ppm/C (drift bench, schematic). A share of 0.25
+spreads them over 25 ppm/C and bows more at tt, and the worst box after centring was about the same.
+The lower share was kept because it leaves less slope to add to the mismatch samples' own.
+
+ff_hot noise twice the other corners
+------------------------------------
+
+The .noise bench read 5.3 uV/rtHz at ff_hot on the 1.000 V range. The transient start-up that the
+bench uses for its operating point left junction charge current in the eight Q2 units' base currents
+(141 nA against the true 8.6 nA), and .noise takes each pnp's base shot and 1/f noise from that
+current. The small-signal benches now integrate their start-up with gear, and the figure is 2.9
+uV/rtHz. No device leaks or sits near its threshold at 125 C.
+
+Wide trim switches
+------------------
+
+Wider trim switches cut the share of R0 that moves with the pins, but their gate charge couples the
+pin ripple into R0 and Q2's emitter, which sits on about 26 kohm. PSRR at code 31 at ss_cold peaked
+near 44 dB at a width of 160 to 240 um and fell to 40 dB at 640 um. The switches stay at 160 um.
+
+Mirror degeneration and code 31
+-------------------------------
+
+With 0.25 V of mirror degeneration the mirror units had only 0.13 V across them at ss, 1.62 V, -40 C
+and code 31, and PSRR at code 31 stayed at 44.2 dB. At 0.2 V it is 46.0 dB. The default code lost
+2 dB (51.8 to 49.9 dB), and the legs match about a fifth worse.
+
+Amplifier: zero on the output pole
+----------------------------------
+
+With the larger pair and mirror gates the loop had 35 degrees of margin, because the zero resistor put
+its zero on the output pole. The zero now sits near the tap poles.
+
+Amplifier: zero resistor on the Miller node
+-------------------------------------------
+
+The zero resistor's substrate capacitance on the first stage's output, integrated by the Miller
+capacitor, stopped the mirror gate following vdd and cost 11 dB of PSRR. The resistor now sits on the
+output side of the capacitor.
+
+Amplifier: slow mirror poles
+----------------------------
+
+The large degenerated NMOS loads put mirror poles near 50 kHz through their gate capacitance to
+ground. Each load now has its body on its own source, which puts that capacitance across the
+degeneration.
+
+Amplifier: start-up limit cycle at ss_cold
+------------------------------------------
+
+About 30 pF of pair wells on the tail and the late PMOS mirror woke the amplifier 80 us after the
+supply ramp. The output stage then lifted the gate, and it could source more than the start-up could
+pull down. A tail boost that runs only while the pair draws no current, a clamp on the first stage's
+output and a current limit on the output stage fixed it.
+
+Amplifier: PSRR at ss_cold
+--------------------------
+
+At -40 C the load drains had 0.14 to 0.2 V, so the tail's supply-driven current leaked in as a
+differential error and PSRR was 40 dB. Less degeneration in the PMOS mirror (950 to 750 kohm) and in
+the loads (670 to 600 kohm) brought it back above 50 dB.
+
+Amplifier: systematic offset at ff_hot
+--------------------------------------
+
+An lvt PMOS mirror diode of W/L 4 had only 84 mV across it at 125 C and gave 0.4 mV of systematic
+offset. Units of W/L 1 fixed it.
+
+Amplifier: no model bin
+-----------------------
+
+A pfet_01v8 of W = 1600 um, L = 4 um has no model bin even with four fingers, because the bin
+follows the total width. The pair is four instances of 400 um a side.
