@@ -3,6 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. The
 table keeps what they found, in the plan's names, and the test or run that now covers each case.
+DR1 to DR11 come from the first review. SR1 to SR3 were found in the first circuit's sign-off run and
+its waveforms, and DR12 to DR16 come from the second review, of the plan as it was rewritten around
+the first circuit's results.
 Severity is high where a limit of the specification fails outright, medium where the margin goes, and
 low for a stretch row. Where the run is not built yet, the table says so.
 
@@ -54,9 +57,10 @@ low for a stretch row. Where the run is not built yet, the table says so.
    * - DR6
      - Trim switches with 0.1 V of overdrive at ss, -40 C move R0 by 0.2 % over temperature.
      - medium
-     - Switches 100 um wide with their bodies on s5, about 20 ohm at ss, -40 C.
-     - The drift row at ss_cold. The drift run with codes 00000 and 11111 at ss_cold has not been made
-       yet.
+     - Switches 160 um wide with their bodies on s5, 19 ohm at ss, -40 C; four on change R0 by 0.047 %
+       from -40 to 125 C.
+     - The drift row at ss_cold; the drift run with codes 00000 and 11111 at ss_cold (README, checks
+       run outside CI).
    * - DR7
      - A model with V_T ln 8 and without the output leg's channel-length modulation misses by 4 to 5 mV.
      - medium
@@ -72,12 +76,15 @@ low for a stretch row. Where the run is not built yet, the table says so.
    * - DR9
      - The midpoint split and leg matching made the sigma sum 13 to 17 mV against 15 mV.
      - high
-     - 1600 um2 lvt pair a side, degenerated mirrors, 777 kohm generic halves.
+     - A pfet_01v8 pair of 6,400 um2 a side, degenerated 400 um2 mirror units, R1 halves at about
+       0.017 % sigma; sigma_1v0 is 3.0 mV.
      - sigma_1v0 on the 30 samples.
    * - DR10
      - With code 10000 as default the trim range is off centre.
      - medium
-     - Default code 10001 centres the typical value, 56 mV down and 57 mV up (operating bench at tt, schematic).
+     - The default code 10000 (16) is the one nearest 1.000 V untrimmed at tt; code 00000 gives 48 mV
+       less and 11111 55 mV more (operating bench at tt, extracted core), against 9 mV of 3 sigma and
+       corner shifts of 3 to 4 mV.
      - trimmed_1v0 and trimmed_0v6 on the 30 samples.
    * - DR11
      - Each tap sits on R1/4 and reaches the output 17 to 20 times over, about 1.3 uV/rtHz.
@@ -88,17 +95,56 @@ low for a stretch row. Where the run is not built yet, the table says so.
      - Crossed corners (ss with res low, ff with res high) are outside the locked corners, and the CTAT
        gain error there is larger than at ss_cold and ff_hot.
      - high
-     - None yet. The crossings are run so the next tuning of f and the strip widths sees them.
+     - Generic share 0.25 with 1.46 um strips, which null the poly CD term, and the tt slope centred
+       near -10 ppm/C. The crossings now drift 16.4 and 15.0 ppm/C.
      - signoff/bandgap_crossings.toml, drift at both crossings.
    * - SR2
      - Trimming out a flat mismatch error with the PTAT resistor leaves a slope of about 25 ppm/C per
        sigma of amplifier offset.
      - high
-     - None yet beyond the larger pair.
+     - The matched amplifier cut the untrimmed spread from 14.7 to 3.0 mV sigma, and the worst sample
+       from 90.8 to 41.7 ppm/C; 4 of 30 samples are still over 30 ppm/C, mostly from the CTAT-shaped
+       mismatch of R1's halves and the pair. Open.
      - drift_1v0_mismatch, the drift bench on the 30 samples at tt.
    * - SR3
      - The trim switches' R_on follows the pins, which follow vdd, so PSRR can fail at code 31.
      - medium
-     - The pins are driven from the bench's supply node, and the switches are wider with their bodies
-       on s5.
+     - The pins are driven from the bench's supply node. The switches are 160 um wide with their
+       bodies on s5, the mirror degeneration is 0.2 V, and PSRR at code 31 is 46.1 dB at ss_cold.
      - psrr_1khz_code31 at every corner.
+   * - DR12
+     - A pfet_01v8 pair at ss, 1.62 V, -40 C on a 0.40 V tap leaves its tail 0.02 to 0.15 V.
+     - high
+     - The pair is pfet_01v8, four 400/4 um instances a side, in weak inversion, with its wells on the
+       common source; the whole circuit at ss, 1.62 V, -40 C leaves the tail 0.262 V.
+     - An operating point of the whole circuit at ss_cold with the tail's V_SD recorded in the design
+       notes; phase_margin, vref_1v0_corners and startup at ss_cold.
+   * - DR13
+     - With the pair's wells on vdd, the gate-to-well capacitance injects supply current into taps of
+       unequal impedance, an offset that the loop cannot remove (35 dB at the new pair area).
+     - high
+     - Each side's n-well is tied to the pair's common source.
+     - psrr_1khz and psrr_1khz_code31 at every corner; one run with the wells on vdd, outside CI
+       (README, checks run outside CI).
+   * - DR14
+     - Full centring of the tt slope puts 14 ppm/C under every part, and a mismatch sample on the
+       unfavourable side then exceeds 30 ppm/C.
+     - high
+     - The tt slope is centred near -10 ppm/C with a generic share of 0.25, which keeps the process
+       combinations under 19 ppm/C; the mismatch row is still open at 41.7 ppm/C worst, 4 of 30 over.
+     - drift_1v0_mismatch on the 30 samples; drift_1v0 and drift_0v6 at every corner and crossing.
+   * - DR15
+     - Narrow R1 high_po strips for the poly CD null raise the mismatch between R1's halves, a
+       CTAT-shaped error at twice the slope of a flat one.
+     - medium
+     - R1's high_po stays at 1.41 um in three parallel strings; the CD null comes from 5.73 um R_out
+       strips and 1.46 um generic strips, and each half is near 0.017 % sigma.
+     - The sensitivity run on each R1 half (design notes); drift_1v0_mismatch and sigma_1v0.
+   * - DR16
+     - The generic strips' substrate capacitance, missing from Magic's extraction and from the
+       generic model, puts a tap pole below the loop crossing and overstates the margin.
+     - high
+     - The compensation is set from the whole tap capacitance at cap high, and the extracted netlist
+       gets each generic strip's p2ps capacitance from its drawn size.
+     - phase_margin at every corner and on the 30 samples, on the extracted core with the strips'
+       capacitance; the extracted tap capacitance is printed beside the schematic's estimate.

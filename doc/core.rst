@@ -1,0 +1,104 @@
+Core sizing
+===========
+
+The core sets VREF_1v0 = R_out (V_BE1 / R1 + dV_BE / R0). The one-point trim at 27 C adjusts the PTAT
+term, so after trim the slope over temperature depends only on the CTAT gain R_out / R1 and on errors
+that are not PTAT-shaped. Each 1 % of CTAT gain error leaves about 33 ppm/C of slope (drift bench,
+schematic). This note gives the choices that set that gain at every process combination, and the
+runs behind them.
+
+Resistor strips
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Kind and strip
+     - Count
+     - Reason
+   * - R_out, R0 and the trim
+     - res_high_po 5.73 x 112.4 um (6.43 kohm)
+     - 75 string units (out_0v6 at 45), 8 fixed R0 units, trim segment k of 16 / 2^k units in
+       parallel (LSB 402 ohm)
+     - Equal strips make the PTAT and CTAT gains ratios of neighbours. 5.73 um is the widest fixed
+       width, so R_out carries the least poly CD shift.
+   * - R1 half, high_po share
+     - res_high_po 1.41 x 1050.6 um, five in series, three strings in parallel (405 kohm)
+     - four halves
+     - 1.41 um carries the same CD shift per unit of conductance as the generic share; three strings
+       give the area for matching.
+   * - R1 half, generic share
+     - res_generic_po 1.46 x 883.2 um, forty in series (1.21 Mohm)
+     - four halves
+     - At a share f of 0.25, 1.46 um nulls the poly CD term exactly:
+       -0.011 / 5.73 + 0.75 x 0.011 / 1.41 - 0.25 x 0.022 / (1.46 - 0.056) = 0.
+   * - Mirror degeneration
+     - res_high_po 1.41 x 866.1 um, two a unit (400 kohm)
+     - 4 units a leg, 2 for the bias leg
+     - 0.2 V at 0.5 uA (see the failure note on code 31).
+
+Each R1 half then has a mismatch sigma of about 0.017 % (0.010 % from the high_po share and 0.013 %
+from the generic share), inside the 0.02 % that the plan allows. The generic strips cover about
+206,000 um2 in all, 0.8 times the first circuit's 250,000 um2, because the narrow strips that the
+null needs at this share are short.
+
+Share and centring
+------------------
+
+The generic share f and the tt slope were chosen from drift runs at the five process combinations:
+the three corners and the two crossings (ss with res low, ff with res high). The res corners raise the
+generic sheet against the high_po sheet, by 1.32 % at res high and 2.48 % at res low, which lowers the
+CTAT gain by f times that. Centring sets the CTAT gain at tt above its zero-slope value, so tt slopes
+negative and the res-low combinations positive.
+
+.. list-table:: Box drift after trim, 1.000 V range, ppm/C (drift bench, schematic)
+   :header-rows: 1
+
+   * - f, generic width
+     - tt slope
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, res low
+     - ff, res high
+     - Worst mismatch sample
+     - Generic area
+   * - 0.40, 2.5 um
+     - -10
+     - 15.1
+     - 11.0
+     - 25.6
+     - 22.8
+     - 10.8
+     - not run
+     - 395,000 um2
+   * - 0.33, 2.5 um
+     - +3
+     - 9.9
+     - 19.1
+     - 36.2
+     - 30.0
+     - 23.8
+     - not run
+     - 469,000 um2
+   * - 0.25, 1.46 um
+     - -10
+     - 16.2
+     - 14.0
+     - 18.7
+     - 16.4
+     - 15.0
+     - 41.7, 4 of 30 over 30
+     - 206,000 um2
+
+The first two rows were run on the schematic with the first amplifier, before the matched one, and
+are only compared among themselves. The last row is the sign-off run of this version, on the
+extracted core. A lower share spreads the five combinations less but bows more, so the worst box at
+the best centring comes out near 20 ppm/C for every share tried. The 0.25 share was kept because its
+spread is smallest (about 25 ppm/C from tt to ff_hot against 37 at 0.4), which lets the tt slope sit
+near -10 ppm/C, the value that the mismatch row prefers, while the worst corner stays under 20 ppm/C.
+Centring at -1 ppm/C put ff_hot at 31.5 ppm/C when its trim code fell 1.4 mV high, so it was not used.
+
+The trim step is 3.2 mV at the default code and half a step of PTAT error leaves up to 5.3 ppm/C,
+which is why a corner's figure moves by a few ppm/C with its trim code.

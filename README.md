@@ -2,15 +2,16 @@
 
 A curvature-corrected, current-mode (Banba) bandgap reference in SKY130 for an automotive
 sensor-interface chip. It delivers a trimmed 1.000 V or 0.600 V on one unbuffered pin, chosen by the
-`range` pin, from a 1.62 to 1.98 V supply over -40 to 125 C, and draws about 14 uA.
+`range` pin, from a 1.62 to 1.98 V supply over -40 to 125 C, and draws about 11 uA.
 
 Each CTAT resistor is a res_high_po strip in parallel with a res_generic_po strip. The generic poly has
 the larger temperature coefficient, so the CTAT gain falls with temperature and its product with V_BE
 cancels most of the T ln T bow of V_BE. Each CTAT resistor is split at its midpoint and the amplifier
 senses the two taps, which keeps its PMOS input pair saturated at 1.62 V, slow and cold.
 
-Every block is on transistors, the core is drawn and extracted, every row of the specification has a
-bench, and several rows are still open (see Results).
+Every block is on transistors, and the core is drawn in Magic, checked for DRC and LVS, and simulated
+from its extraction in every row. The Python model of errors and noise and the datasheet are not
+written yet, and one row of the project's own is still open (see Results).
 
 ## Block diagram
 
@@ -19,9 +20,9 @@ bench, and several rows are still open (see Results).
               v                                |                  |
      +-----------------+  tap_b -> inp  +-----+--------+   +-----+----------+
      | bandgap_core    |--------------->| bandgap_amp  |   | bandgap_startup|
-     | mirror legs,    |  tap_a -> inn  | 3-stage,     |   | pulls gate low |
-     | cascodes        |--------------->| output stage |   | until Q1 takes |
-     | Q1, Q2 (8)      |-- bias ------->| on vdd       |   | its share      |
+     | mirror legs,    |  tap_a -> inn  | OTA input,   |   | pulls gate low |
+     | cascodes        |--------------->| then a PMOS  |   | until Q1 takes |
+     | Q1, Q2 (8)      |-- bias ------->| CS on vdd    |   | its share      |
      | R1A, R1B split  |                +--------------+   |                |
      | R0 + trim       |-- sense ----------------------->|                |
      |                 |-- tap_a ----------------------->|                |
@@ -48,66 +49,63 @@ every size. Edit the tables and run `make schematics` to type the schematics out
 | vss | ground | substrate and pnp collectors |
 | vref | output | 1.000 V with range low, 0.600 V with range high; unbuffered, for a 10 pF load with no DC load |
 | range | input | selects the 0.600 V tap when high |
-| trim4..trim0 | input | binary trim of the PTAT resistor, about 3.7 mV a step at the 1.000 V range. The default code is 10001 (17), which centres the untrimmed typical value: code 00000 gives 56 mV less and code 11111 57 mV more (operating bench at tt, schematic) |
+| trim4..trim0 | input | binary trim of the PTAT resistor, about 3.2 mV a step at the 1.000 V range. The default code is 10000 (16), the one nearest 1.000 V untrimmed at tt: code 00000 gives 48 mV less and code 11111 55 mV more (operating bench at tt, extracted core) |
 
 The pins are static CMOS levels. The benches drive each through 1 kohm from the supply node or ground,
 so a high pin carries the supply ripple.
 
 ## Results
 
-All figures come from `signoff run signoff/bandgap.toml` and `signoff run
-signoff/bandgap_crossings.toml`, with the core simulated from its C-only extraction and the other
-cells as xschem netlists with junction areas, at the corners of the specification: tt (1.8 V, 27 C),
-ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 125 C). Where a
-row has both ranges the worse is given unless both are listed.
+Every figure below comes from the sign-off run of this version (`make check`, which runs `signoff
+run` on each configuration in `signoff/`), at the corners of the specification: tt (1.8 V, 27 C),
+ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 125 C). The
+core is simulated from Magic's C-only extraction of the drawn layout in every row (the run's netlist
+starts with "bandgap_core, extracted by Magic"); the amplifier, start-up, trim and range cells are
+simulated from their schematics with junction areas. signoff's own table labels these rows "on the
+schematic", because the configuration is of kind models. Where a row has both ranges, the figures are
+given as 1.000 V range / 0.600 V range.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| vref_1v0_typical | 990 to 1010 mV | 1000.0 | | | met |
-| vref_0v6_typical | 594 to 606 mV | 600.0 | | | met |
-| vref_1v0_corners | 970 to 1030 mV | 1000.0 | 996.8 | 995.6 | met |
-| vref_0v6_corners | 582 to 618 mV | 600.0 | 598.1 | 597.4 | met |
-| drift_1v0 | at most 30 ppm/C | 18.8 | 11.8 | 16.7 | met |
-| drift_0v6 | at most 30 ppm/C | 18.9 | 11.8 | 16.7 | met |
-| drift_1v0_typical_stretch | at most 12 ppm/C | 18.8 | | | missed (stretch) |
-| drift_0v6_typical_stretch | at most 12 ppm/C | 18.9 | | | missed (stretch) |
-| sigma_1v0 | at most 15 mV | 2.7 (30 samples) | | | met |
-| trimmed_1v0 | -2.5 to 2.5 mV | -1.5 to 1.5 (30 samples) | | | met |
-| trimmed_0v6 | -2.5 to 2.5 mV | -0.8 to 0.9 (30 samples) | | | met |
-| supply_current | at most 18 uA | 11.3 | | | met |
-| psrr_1khz | at least 45 dB | 59.5 / 63.9 | 51.8 / 56.3 | 59.9 / 64.3 | met |
-| phase_margin | at least 50 deg | 77.6 / 78.2 | 80.4 / 80.3 | 73.7 / 72.8 | met |
-| startup | at most 200 us | 88.4 | 147.8 | 61.7 | met |
-| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.33 / 1.40 | 2.25 / 1.35 | 2.46 / 1.47 | missed (stretch) |
+| vref_1v0_typical | 990 to 1010 mV | 999.4 | | | met |
+| vref_0v6_typical | 594 to 606 mV | 599.6 | | | met |
+| vref_1v0_corners | 970 to 1030 mV | 999.4 | 996.2 | 995.3 | met |
+| vref_0v6_corners | 582 to 618 mV | 599.6 | 597.7 | 597.2 | met |
+| drift_1v0 | at most 30 ppm/C | 16.2 | 14.0 | 18.7 | met |
+| drift_0v6 | at most 30 ppm/C | 16.2 | 14.0 | 18.7 | met |
+| drift_1v0_typical_stretch | at most 12 ppm/C | 16.2 | | | missed (stretch) |
+| drift_0v6_typical_stretch | at most 12 ppm/C | 16.2 | | | missed (stretch) |
+| sigma_1v0 | at most 15 mV | 3.04 (30 samples) | | | met |
+| trimmed_1v0 | -2.5 to 2.5 mV | -1.65 to 1.69 (30 samples) | | | met |
+| trimmed_0v6 | -2.5 to 2.5 mV | -1.01 to 1.12 (30 samples) | | | met |
+| supply_current | at most 18 uA | 11.26 | | | met |
+| psrr_1khz | at least 45 dB | 58.3 / 62.7 | 49.9 / 54.4 | 59.1 / 63.3 | met |
+| phase_margin | at least 50 deg | 65.5 / 65.4 | 72.3 / 72.0 | 57.9 / 57.9 | met |
+| startup (10 us ramp; 1 ms ramp settles before its end) | at most 200 us | 86.0 | 152.1 | 70.7 | met |
+| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.34 / 1.40 | 2.26 / 1.35 | 2.52 / 1.48 | missed (stretch) |
 | model_agreement | at most 1.5 mV | | | | pending, not built |
 
-PSRR, phase margin and noise are given as 1.000 V range / 0.600 V range. The start-up figure is the
-10 us ramp; with a 1 ms ramp the output is inside 1 % before the ramp ends at every corner.
+The drawn core on its own (`signoff/bandgap_core.toml`, kind analog) has zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, matches its schematic in LVS, and gives vref_1v0_extracted of
+999.4 mV at tt, 996.2 mV at ss_cold and 995.3 mV at ff_hot (970 to 1030 mV), SIGNOFF PASS.
 
-Rows of the project's own, from the same runs:
+Rows of the project's own, from the same run:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 92.4 us worst | met |
-| psrr_1khz_code31 (all trim switches on) | at least 45 dB | 44.3 dB at ss_cold, 51.8 dB at tt, 52.6 dB at ff_hot | pending |
-| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 10.6 to 42.5, 6 samples over | pending |
-| drift_1v0_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 12.8 and 9.3 | met |
-| drift_0v6_crossed | at most 30 ppm/C | 12.8 and 9.3 | met |
-| phase_margin_strips (core from the project's netlist with the generic strips' capacitance) | at least 50 deg | 75.9 at tt, 75.9 at ss_cold, 74.3 at ff_hot | met |
+| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 96.6 us worst | met |
+| psrr_1khz_code31 (all trim switches on, both ranges) | at least 45 dB | 46.1 / 50.6 at ss_cold, 51.9 / 56.2 at tt, 52.5 / 56.9 at ff_hot | met |
+| phase_margin_mismatch (30 samples at tt, both ranges) | at least 50 deg | 64.3 worst | met |
+| phase_margin_strips (loop bench on the core with the generic strips' capacitance) | at least 50 deg | 74.4 / 72.0 at tt, 72.6 / 75.2 at ss_cold, 70.9 / 68.7 at ff_hot | met |
+| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 11.3 to 41.7, 4 samples over | pending |
+| drift_1v0_crossed, drift_0v6_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 16.4 and 15.0 | met |
+| psrr_1khz_low_supply (ff, res low, 1.62 V, 125 C) | at least 45 dB | 43.5 / 48.0 | pending |
 
-The drawn core alone, from `signoff run signoff/bandgap_core.toml`:
-
-| Check | Result |
-|---|---|
-| DRC, kit's KLayout deck and Magic's full rules | no errors |
-| LVS | match |
-| vref_1v0_extracted, 970 to 1030 mV | 1000.0 mV at tt, 996.8 at ss_cold, 995.6 at ff_hot |
-| area | 1.60 mm2 |
-| planted fault dummy_pnp_on_s5 | caught by the LVS |
-
-Every open item, and the parts not built yet (the model, the second circuit fault and the
-datasheet), are listed with their reasons in
-`signoff/pending`, which `make check` prints.
+Every open item, and the parts not built yet (the model, the second circuit fault and the datasheet),
+are listed with their reasons in `signoff/pending`, which `make check` prints. The mismatch row is
+open because a flat error of the untrimmed output turns into slope under the one-point PTAT trim, and
+the CTAT-shaped mismatch of R1's halves does so twice over; `doc/core.rst` gives the trade against the
+process combinations and `doc/sensitivity.rst` the contributors.
 
 `doc/drift.png` shows the trimmed output against temperature at the three corners, plotted by
 `tools/plot_drift.py` from the drift bench's sweeps of the sign-off run.
@@ -127,11 +125,17 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make schematics` | types the schematics out again from `tools/cells.py` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. On two cores (`-j 2`),
-`signoff run` took 51 minutes for `signoff/bandgap.toml`, most of it the drift bench on the 30
-mismatch samples, 2 minutes for `signoff/bandgap_crossings.toml` and 24 s for
-`signoff/bandgap_core.toml`. `make layout` takes about 6 s, of which Magic draws for 1 s and the
-extraction takes 5 s.
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. On eight cores, shared
+with another sign-off run, `signoff run` took 21 minutes for `signoff/bandgap.toml`, most of it the
+drift bench on the 30 mismatch samples, 2.5 minutes for `signoff/bandgap_crossings.toml` and 35 s for
+`signoff/bandgap_core.toml`. On two cores (`-j 2`) `signoff/bandgap.toml` took 51 minutes. `make
+layout` takes about 6 s, of which Magic draws for 1 s and the extraction takes 5 s.
+
+| Command | What it does |
+|---|---|
+| `make crossings` | runs the shortest case of every bench at the crossings (ss and -40 C at 1.98 V, ff and 125 C at 1.62 V, ss with res low, ff with res high) and the untrimmed drift at codes 0 and 31 at ss_cold, outside CI |
+| `make plots` | draws `doc/drift.png` from the last sign-off run |
+| `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
 
 ## Layout
 
@@ -203,9 +207,12 @@ with their own tests in `tests/`. A bench must not pass a dead core. Every deck 
 the corner window where it takes its figure (widened by the trim range at another code and by five
 sigma of the mismatch limit on a mismatch sample) and prints a failing figure otherwise. Figures start
 from failing values. The .ac, .noise and loop benches reach their operating point by a transient
-start-up from zero (`optran`), which the sign-off tool notes as a transient fallback. The command
-benches exit non-zero on a failed run, a missing or repeated point and a fallback to a transient
-operating point.
+start-up from zero (`optran`), which the sign-off tool notes as a transient fallback, integrated with
+gear: the trapezoidal rule left junction charge current in the pnps' base currents and doubled the
+noise figure at ff_hot. The corner window and the default trim code are set once, in
+`benches/pins.inc`. The command benches exit non-zero on a failed run, a missing or repeated point and
+a fallback to a transient operating point. `benches/drift_bench.py --code N` sweeps at a fixed code
+instead of the trimmed one.
 
 One test case is a listed miss: `test_parabola_file` in `tests/test_drift.py` is marked as an
 expected failure, because a parabola centred on 42.5 C and sampled every 5 C has two equal adjacent
@@ -217,26 +224,43 @@ sign-off run checks that vref_1v0_typical then fails.
 
 ## Checks run outside CI
 
-- Each bench once at tt on a copy without the start-up cell: operating printed 0.15 mV, supply
-  1e6 uA, psrr 0 dB (the raw rejection of the dead point was 69 dB), loop found no crossing and voided
-  the run, noise 1e6, startup 1e6 us, trim an error of -1000 mV and drift 1e6 ppm/C. Every one fails.
-- The start-up on 192 cases (three corners at -40, 27 and 125 C, 10 us and 1 ms ramps, both ranges,
-  0.2 and 0.5 us time steps, and the 30 samples at tt) settled inside 200 us in every case, with the
-  two time steps agreeing within 3.5 us.
-- Not run yet: the drift at ss_cold with codes 00000 and 11111 for the trim switches' on-resistance,
-  and the benches at the crossings other than drift.
+- Each bench once at tt on a copy without the start-up cell, on the first circuit: operating printed
+  0.15 mV, supply 1e6 uA, psrr 0 dB (the raw rejection of the dead point was 69 dB), loop found no
+  crossing and voided the run, noise 1e6, startup 1e6 us, trim an error of -1000 mV and drift
+  1e6 ppm/C. Every one fails. This was not repeated on the present circuit.
+- The start-up of the first circuit on 192 cases (three corners at -40, 27 and 125 C, both ramps and
+  ranges, two time steps, the 30 samples) settled inside 200 us in every case. The present circuit's
+  start-up was run only by the sign-off rows and the crossings below.
+- `make crossings`, on the schematic before the core was drawn, with the present amplifier: at ss
+  and -40 C with 1.98 V, ff and 125 C with 1.62 V, ss with res low and ff with res high, vref was
+  993.9 to 997.0 mV (596.3 to 598.2 mV), supply current 9.5 to 13.2 uA, phase margin at least 67.5 deg,
+  start-up at most 138.4 us, noise 2.0 to 2.8 uV/rtHz, trim errors -1.15 to 1.50 mV (-0.69 to
+  0.90 mV), and drift 15.0 to 16.4 ppm/C on both ranges. PSRR was 43.5 dB at ff, 125 C and 1.62 V
+  on the 1.000 V range and above 45 dB at the other three, up to 57.9 dB; that case is now the row
+  psrr_1khz_low_supply.
+- The same run at ss_cold with codes 00000 and 11111 and no trim (the trim switches' on-resistance
+  over temperature, DR6): 173.6 and 166.4 ppm/C. The difference is mostly the PTAT share that the
+  code sets. Measured directly on the trim cell, four switches on change R0 by 0.047 % from -40 to
+  125 C at ss, inside the 0.05 % of the plan.
+- PSRR with the pair's n-wells on vdd instead of on the common source (DR13), on the schematic with
+  the redrawn core: 38.7, 36.0 and 40.5 dB at tt, ss_cold and ff_hot on the 1.000 V range, against
+  59.4, 51.8 and 59.8 dB with the wells on the common source.
+- The amplifier's tail at ss, 1.62 V, -40 C in an operating point of the whole circuit (DR12): 0.262 V
+  of V_SD, in weak inversion.
+- `python3 tools/sensitivity.py` on the first circuit and on the present one, in
+  `doc/sensitivity.rst`.
+- The drift bench at the five process combinations while the generic share and the centring were
+  chosen, in `doc/core.rst`.
 
 ## Design notes
 
-The generic share of each R1 half is about 0.4 of its conductance (777 kohm of res_generic_po at
-2 um beside 503 kohm of res_high_po at 2.85 um). A full cancellation of the bow at tt needs about
-0.5, but the CTAT gain error at the res corners grows with the share, and a 2 um generic strip halves
-the poly CD term of a 1 um strip at four times the area. The substrate capacitance of the generic
-strips is no longer estimated in the schematic. It comes with the drawn core (see Layout).
+`doc/core.rst` gives the core's strip widths, the generic share of 0.25, the centring of the tt slope
+and the drift runs behind them. `doc/sensitivity.rst` names the contributors to the untrimmed spread
+and their shape. The amplifier's pair is pfet_01v8 at 6,400 um2 a side with its n-wells on the
+common source, 0.10 mV sigma at the taps; its loads and mirror add 0.41 of that.
 
 The trim switches sit in an isolated p-well tied to s5, so they see at most the few millivolts across
-the trim segments as body bias. The trim cell's
-vss port therefore reaches only the substrate.
+the trim segments as body bias. The trim cell's vss port therefore reaches only the substrate.
 
 Failures met during the design, with their causes and fixes, are in `doc/failures.rst`. The review of
 the plan and the test or run that covers each finding are in `doc/design_review.rst`.
