@@ -132,3 +132,46 @@ the pair. Leg B's mirror counts almost three times leg A's, because node B has a
 small-signal resistance of node A, so the loop answers a current error in leg B with a larger change
 of every leg. The cascodes, the PTAT group and the tap are small. Only the PTAT group is trimmed without
 slope, and the flat part must come down to about 3 mV before every sample can hold 30 ppm/C.
+
+Present circuit
+---------------
+
+The same run on the present circuit (matched amplifier, redrawn core with 0.2 V mirror degeneration,
+default code 16, schematic netlists) gives, by group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Shape
+     - Output sigma (mV)
+     - Slope after trim (ppm/C)
+   * - Amplifier pair, both sides
+     - flat
+     - 2.05
+     - 6.8
+   * - Amplifier loads, second-stage mirrors and their degeneration
+     - flat
+     - 0.83
+     - 2.4
+   * - Mirror units of legs A, B and out, with their degeneration and cascodes
+     - flat, leg B a little PTAT
+     - 1.54
+     - 6.1
+   * - R1 halves, both kinds, both legs
+     - CTAT
+     - 1.13
+     - 7.1
+   * - R_out, R0, its trim units, Q1 and Q2
+     - flat (R_out), PTAT (the rest)
+     - 0.59
+     - 0.3
+   * - Sum in quadrature
+     -
+     - 2.98
+     - 11.8
+
+The sum agrees with sigma_1v0 of the sign-off run (3.04 mV over 30 samples). The untrimmed spread is
+now small, so the slope that the samples keep after trim is no longer set by the flat part alone: the
+R1 halves' CTAT-shaped mismatch counts as much as the pair, and the slope spread of about 12 ppm/C
+around the typical slope of -10 ppm/C leaves 4 of 30 samples above 30 ppm/C.
