@@ -53,14 +53,14 @@ low for a stretch row. Where the run is not built yet, the table says so.
        value otherwise; figures start from failing values; the command benches exit non-zero on a
        failed run, a missing or repeated point, and a fallback to a transient operating point.
      - tests/test_drift.py, test_trim.py and test_ngspice.py; each bench run once on a copy without
-       the start-up (see the release notes in the README).
+       the start-up (see Checks run outside CI in the overview).
    * - DR6
      - Trim switches with 0.1 V of overdrive at ss, -40 C move R0 by 0.2 % over temperature.
      - medium
      - Switches 160 um wide with their bodies on s5, 19 ohm at ss, -40 C; four on change R0 by 0.047 %
        from -40 to 125 C.
-     - The drift row at ss_cold; the drift run with codes 00000 and 11111 at ss_cold (README, checks
-       run outside CI).
+     - The drift row at ss_cold; the drift run with codes 00000 and 11111 at ss_cold (Checks run outside
+       CI in the overview).
    * - DR7
      - A model with V_T ln 8 and without the output leg's channel-length modulation misses by 4 to 5 mV.
      - medium
@@ -125,7 +125,7 @@ low for a stretch row. Where the run is not built yet, the table says so.
      - high
      - Each side's n-well is tied to the pair's common source.
      - psrr_1khz and psrr_1khz_code31 at every corner; one run with the wells on vdd, outside CI
-       (README, checks run outside CI).
+       (Checks run outside CI in the overview).
    * - DR14
      - Full centring of the tt slope puts 14 ppm/C under every part, and a mismatch sample on the
        unfavourable side then exceeds 30 ppm/C.

@@ -187,3 +187,47 @@ Amplifier: no model bin
 
 A pfet_01v8 of W = 1600 um, L = 4 um has no model bin even with four fingers, because the bin
 follows the total width. The pair is four instances of 400 um a side.
+
+Drawn core
+==========
+
+Devices placed nowhere
+----------------------
+
+In batch mode Magic's getcell placed nothing after a generated cell had been made, because the box
+stayed inside that cell. The script now makes each device once with the kit's generator on a throwaway
+instance and places copies of the generated cell by coordinates.
+
+Estimated loads in the LVS
+--------------------------
+
+The first LVS failed only on the schematic's eight estimated poly loads, which have no layout
+counterpart. Once the core was drawn, its estimated wire and strip loads left the schematic, and the
+extraction carries them.
+
+Metal1 spacing at the dummies
+-----------------------------
+
+A dummy's top gate via sat 0.09 um from its guard-ring tie (four errors in KLayout's m1.2 and Magic's
+met1.2). The tie moved along the ring.
+
+Coupling between the full nodes and between the taps
+----------------------------------------------------
+
+Tracks and risers that ran the full width of R1 side by side gave 92 fF between a and b and 111 fF
+between the taps. The tracks are now ordered by half, with the vss bus between a and b and the long
+tap risers 8 um apart with vss between, which leaves 4 fF and 1 fF.
+
+Off-centre generic halves
+-------------------------
+
+Spreading the high_po strips among the generic ones moved the generic centroids of the halves half a
+slot apart. The high_po strips now sit on mirrored slot pairs, so the generic halves share one centroid
+exactly. With 15 high_po strips a half, the two halves of a leg sit 0.2 (leg A) and 0.7 (leg B) of a
+strip pitch apart.
+
+Phase margin on the extracted core
+----------------------------------
+
+With the first amplifier, the extracted core gave 39 to 50 degrees of phase margin. The matched and
+recompensated amplifier gives 57.9 to 72.3 degrees.
