@@ -11,7 +11,7 @@ senses the two taps, which keeps its PMOS input pair saturated at 1.62 V, slow a
 
 Every block is on transistors, and the core is drawn in Magic, checked for DRC and LVS, and simulated
 from its extraction in every row. The Python model of errors and noise and the datasheet are not
-written yet, and one row of the project's own is still open (see Results).
+written yet, and two rows of the project's own are still open (see Results).
 
 ## Block diagram
 
@@ -112,7 +112,7 @@ process combinations and `doc/sensitivity.rst` the contributors.
 
 ## Building and checking
 
-You need the chip machine's tools on PATH: ngspice, xschem and `signoff`, with the SKY130 PDK in
+You need the chip machine's tools on PATH: ngspice, xschem, Magic and `signoff`, with the SKY130 PDK in
 `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at every corner and
 mismatch sample and holds each figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -124,18 +124,16 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make schematics` | types the schematics out again from `tools/cells.py` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
+| `make crossings` | runs the shortest case of every bench at the crossings (ss and -40 C at 1.98 V, ff and 125 C at 1.62 V, ss with res low, ff with res high) and the untrimmed drift at codes 0 and 31 at ss_cold, outside CI |
+| `make plots` | draws `doc/drift.png` from the last sign-off run |
+| `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`. On eight cores, shared
 with another sign-off run, `signoff run` took 21 minutes for `signoff/bandgap.toml`, most of it the
 drift bench on the 30 mismatch samples, 2.5 minutes for `signoff/bandgap_crossings.toml` and 35 s for
 `signoff/bandgap_core.toml`. On two cores (`-j 2`) `signoff/bandgap.toml` took 51 minutes. `make
-layout` takes about 6 s, of which Magic draws for 1 s and the extraction takes 5 s.
-
-| Command | What it does |
-|---|---|
-| `make crossings` | runs the shortest case of every bench at the crossings (ss and -40 C at 1.98 V, ff and 125 C at 1.62 V, ss with res low, ff with res high) and the untrimmed drift at codes 0 and 31 at ss_cold, outside CI |
-| `make plots` | draws `doc/drift.png` from the last sign-off run |
-| `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
+layout` takes about 6 s, of which Magic draws for 1 s and the extraction takes 5 s. The whole of
+`.ci/run` on a clean clone took 20.5 minutes on eight cores.
 
 ## Layout
 
