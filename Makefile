@@ -20,7 +20,7 @@ all: netlists layout build/spice/dualrange_bandgap_loop.spice
 # netlists from the schematics
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(CELLS:%=xschem/%.sch) xschem/poly_load.sym tools/typeout_schematics.py
+$(NETLISTS) &: $(CELLS:%=xschem/%.sch) tools/typeout_schematics.py
 	$(PYTHON) tools/typeout_schematics.py --netlist build/xschem
 
 # type the schematics out again from tools/cells.py

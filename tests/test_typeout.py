@@ -18,14 +18,11 @@ PIN_ORDER = {
     'res_generic_po': ['M', 'P'],
     'pnp_05v5': ['collector', 'base', 'emitter'],
     'cap_mim_m3_1': ['c0', 'c1'],
-    'poly_load.sym': ['top', 'sub'],
 }
 MOS_PINS = ['D', 'G', 'S', 'B']
 
 
 def expected_model(symbol, parameters):
-    if symbol == 'poly_load.sym':
-        return 'sky130_fd_pr__model__parasitic__cap_p2ps'
     return 'sky130_fd_pr__' + parameters.get('model', symbol)
 
 
@@ -80,7 +77,7 @@ def test_devices(netlists, cell):
         for key, value in parameters.items():
             if key == 'model':
                 continue
-            # every format writes the multiplier as m, and poly_load writes w and l in lower case
+            # every format writes the multiplier as m, and some write w and l in lower case
             key = 'm' if key == 'mult' else key
             netlisted = values[key] if key in values else values[key.lower()]
             assert float(netlisted) == pytest.approx(value), f'{name} {key}'
