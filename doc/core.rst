@@ -52,7 +52,7 @@ generic sheet against the high_po sheet, by 1.32 % at res high and 2.48 % at res
 CTAT gain by f times that. Centring sets the CTAT gain at tt above its zero-slope value, so tt slopes
 negative and the res-low combinations positive.
 
-.. list-table:: Box drift after trim, 1.000 V range, ppm/C (drift bench, schematic)
+.. list-table:: Box drift after trim, 1.000 V range, ppm/C (drift bench; the netlist of each row is given below)
    :header-rows: 1
 
    * - f, generic width

@@ -230,4 +230,4 @@ Phase margin on the extracted core
 ----------------------------------
 
 With the first amplifier, the extracted core gave 39 to 50 degrees of phase margin. The matched and
-recompensated amplifier gives 57.9 to 72.3 degrees.
+recompensated amplifier gives 57.9 to 72.3 degrees (loop bench in the sign-off run, extracted core).
