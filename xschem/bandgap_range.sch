@@ -4,45 +4,56 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by tools/typeout_schematics.py from tools/cells.py. Edit the tables there and type out again.} -400 -200 0 0 0.4 0.4 {}
-T {inverter} 170 -40 0 0 0.2 0.2 {layer=8}
-T {inverter} 870 -40 0 0 0.2 0.2 {layer=8}
-T {lvt: 1.0 V passes with 0.3 V overdrive
-at ss -40 C} 1570 -40 0 0 0.2 0.2 {layer=8}
-T {nfet half of the 1.000 V gate} 2270 -40 0 0 0.2 0.2 {layer=8}
-T {pfet half of the 0.600 V gate} 170 260 0 0 0.2 0.2 {layer=8}
-T {0.6 V passes with V_GS 1.0 V} 870 260 0 0 0.2 0.2 {layer=8}
-N 20 30 20 50 {lab=range_b}
-N -40 0 -20 0 {lab=range}
-N 20 -50 20 -30 {lab=vdd}
-N 20 0 40 0 {lab=vdd}
-N 720 -50 720 -30 {lab=range_b}
-N 660 0 680 0 {lab=range}
-N 720 30 720 50 {lab=vss}
-N 720 0 740 0 {lab=vss}
-N 1420 30 1420 50 {lab=in_1v0}
-N 1360 0 1380 0 {lab=range}
-N 1420 -50 1420 -30 {lab=vref}
-N 1420 0 1440 0 {lab=vdd}
-N 2120 -50 2120 -30 {lab=in_1v0}
-N 2060 0 2080 0 {lab=range_b}
-N 2120 30 2120 50 {lab=vref}
-N 2120 0 2140 0 {lab=vss}
-N 20 330 20 350 {lab=in_0v6}
-N -40 300 -20 300 {lab=range_b}
-N 20 250 20 270 {lab=vref}
-N 20 300 40 300 {lab=vdd}
-N 720 250 720 270 {lab=in_0v6}
-N 660 300 680 300 {lab=range}
-N 720 330 720 350 {lab=vref}
-N 720 300 740 300 {lab=vss}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=range}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=in_1v0}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=in_0v6}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vref}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIP
+T {bandgap_range} -400 -420 0 0 0.6 0.6 {}
+T {Inverter, minimum size: it
+drives only four small gates.} -400 -200 0 0 0.2 0.2 {layer=8}
+T {MP1: lvt, so 1.0 V passes with 0.3 V
+of overdrive at ss, 1.62 V, -40 C.
+MN1: nfet half of the 1.000 V gate.} 180 -330 0 0 0.2 0.2 {layer=8}
+T {MN6: 0.6 V passes with 1.0 V of
+V_GS. MP6: pfet half of the 0.600 V
+gate.} 180 400 0 0 0.2 0.2 {layer=8}
+N -180 -120 -180 -100 {lab=vdd}
+N -180 100 -180 120 {lab=vss}
+N -220 -70 -220 70 {lab=range}
+N -400 0 -220 0 {lab=range}
+N -180 -40 -180 40 {lab=range_b}
+N -180 0 -120 0 {lab=range_b}
+N -180 -70 -80 -70 {lab=vdd}
+N -180 70 -80 70 {lab=vss}
+N 220 -200 220 -170 {lab=vref}
+N 220 -200 560 -200 {lab=vref}
+N 560 -200 560 -170 {lab=vref}
+N 220 -110 220 -80 {lab=in_1v0}
+N 220 -80 560 -80 {lab=in_1v0}
+N 560 -110 560 -80 {lab=in_1v0}
+N 560 -200 800 -200 {lab=vref}
+N 60 -80 220 -80 {lab=in_1v0}
+N 160 -140 180 -140 {lab=range}
+N 500 -140 520 -140 {lab=range_b}
+N 220 -140 320 -140 {lab=vdd}
+N 560 -140 660 -140 {lab=vss}
+N 220 200 220 230 {lab=vref}
+N 220 200 560 200 {lab=vref}
+N 560 200 560 230 {lab=vref}
+N 220 290 220 320 {lab=in_0v6}
+N 220 320 560 320 {lab=in_0v6}
+N 560 290 560 320 {lab=in_0v6}
+N 560 200 800 200 {lab=vref}
+N 60 320 220 320 {lab=in_0v6}
+N 160 260 180 260 {lab=range_b}
+N 500 260 520 260 {lab=range}
+N 220 260 320 260 {lab=vdd}
+N 560 260 660 260 {lab=vss}
+N 800 -200 800 200 {lab=vref}
+N 800 0 900 0 {lab=vref}
+C {iopin.sym} -400 -300 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -400 -260 0 1 {name=p2 lab=vss}
+C {ipin.sym} -400 0 0 0 {name=p3 lab=range}
+C {iopin.sym} 60 -80 0 1 {name=p4 lab=in_1v0}
+C {iopin.sym} 60 320 0 1 {name=p5 lab=in_0v6}
+C {opin.sym} 900 0 0 0 {name=p6 lab=vref}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -70 0 0 {name=MIP
 W=1
 L=0.5
 nf=1
@@ -58,11 +69,7 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 50 3 0 {name=l1 sig_type=std_logic lab=range_b}
-C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=range}
-C {lab_pin.sym} 20 -50 1 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MIN
+C {sky130_fd_pr/nfet_01v8.sym} -200 70 0 0 {name=MIN
 W=0.5
 L=0.5
 nf=1
@@ -78,11 +85,12 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 720 -50 1 0 {name=l5 sig_type=std_logic lab=range_b}
-C {lab_pin.sym} 660 0 0 0 {name=l6 sig_type=std_logic lab=range}
-C {lab_pin.sym} 720 50 3 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MP1
+C {vdd.sym} -180 -120 0 0 {name=l1 lab=vdd}
+C {gnd.sym} -180 120 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -120 0 0 1 {name=l3 sig_type=std_logic lab=range_b}
+C {lab_pin.sym} -80 -70 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 70 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -140 0 0 {name=MP1
 W=2
 L=0.35
 nf=1
@@ -98,11 +106,7 @@ sb=0
 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 1420 50 3 0 {name=l9 sig_type=std_logic lab=in_1v0}
-C {lab_pin.sym} 1360 0 0 0 {name=l10 sig_type=std_logic lab=range}
-C {lab_pin.sym} 1420 -50 1 0 {name=l11 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1440 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 -140 2 1 {name=MN1
 W=1
 L=0.15
 nf=1
@@ -118,11 +122,11 @@ sb=0
 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 2120 -50 1 0 {name=l13 sig_type=std_logic lab=in_1v0}
-C {lab_pin.sym} 2060 0 0 0 {name=l14 sig_type=std_logic lab=range_b}
-C {lab_pin.sym} 2120 50 3 0 {name=l15 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2140 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP6
+C {lab_pin.sym} 160 -140 0 0 {name=l6 sig_type=std_logic lab=range}
+C {lab_pin.sym} 500 -140 0 0 {name=l7 sig_type=std_logic lab=range_b}
+C {lab_pin.sym} 320 -140 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 -140 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 260 0 0 {name=MP6
 W=2
 L=0.35
 nf=1
@@ -138,11 +142,7 @@ sb=0
 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 350 3 0 {name=l17 sig_type=std_logic lab=in_0v6}
-C {lab_pin.sym} -40 300 0 0 {name=l18 sig_type=std_logic lab=range_b}
-C {lab_pin.sym} 20 250 1 0 {name=l19 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 40 300 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 300 0 0 {name=MN6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 260 2 1 {name=MN6
 W=1
 L=0.15
 nf=1
@@ -158,7 +158,7 @@ sb=0
 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 720 250 1 0 {name=l21 sig_type=std_logic lab=in_0v6}
-C {lab_pin.sym} 660 300 0 0 {name=l22 sig_type=std_logic lab=range}
-C {lab_pin.sym} 720 350 3 0 {name=l23 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 740 300 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 260 0 0 {name=l10 sig_type=std_logic lab=range_b}
+C {lab_pin.sym} 500 260 0 0 {name=l11 sig_type=std_logic lab=range}
+C {lab_pin.sym} 320 260 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 260 0 1 {name=l13 sig_type=std_logic lab=vss}
