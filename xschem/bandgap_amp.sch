@@ -59,7 +59,7 @@ N -1480 340 -1480 370 {lab=bias}
 N -1480 280 -1480 340 {lab=bias}
 N -1480 430 -1480 450 {lab=vss}
 N -1480 400 -1420 400 {lab=vss}
-N -1350 300 -1350 320 {lab=vss}
+N -1350 360 -1350 380 {lab=vss}
 N -1320 340 -1220 340 {lab=biasf}
 N -1220 340 -1100 340 {lab=biasf}
 N -1220 340 -1220 440 {lab=biasf}
@@ -199,15 +199,15 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {gnd.sym} -1480 450 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} -1480 450 3 0 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1420 400 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -1350 340 1 0 {name=RF
+C {sky130_fd_pr/res_high_po.sym} -1350 340 3 0 {name=RF
 W=0.35
 L=4307
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -1350 300 1 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1350 380 3 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1100 340 0 1 {name=l4 sig_type=std_logic lab=biasf}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 440 0 0 {name=MCF[1:2]
 W=20
@@ -227,7 +227,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} -1120 410 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1120 440 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {gnd.sym} -1180 490 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} -1180 490 3 0 {name=l7 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -900 400 0 0 {name=MNM
 W=0.5
 L=16
@@ -245,7 +245,7 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} -940 400 0 0 {name=l8 sig_type=std_logic lab=bias}
-C {gnd.sym} -880 450 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} -880 450 3 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -820 400 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -300 0 0 {name=MPD
 W=20
@@ -300,7 +300,7 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} -1340 -60 0 0 {name=l15 sig_type=std_logic lab=n1}
-C {gnd.sym} -1280 -10 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} -1280 -10 3 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1220 -60 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -1100 -180 0 0 {name=MBF
 W=2
@@ -451,7 +451,7 @@ mult=1}
 C {lab_pin.sym} -180 255 0 0 {name=l30 sig_type=std_logic lab=r4}
 C {lab_pin.sym} -120 200 0 1 {name=l31 sig_type=std_logic lab=r4}
 C {lab_pin.sym} -220 310 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {gnd.sym} -180 360 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} -180 360 3 0 {name=l33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 220 310 0 0 {name=R3
 W=2.85
 L=5262
@@ -461,7 +461,7 @@ mult=1}
 C {lab_pin.sym} 220 255 0 0 {name=l34 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 280 200 0 1 {name=l35 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 180 310 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {gnd.sym} 220 360 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 220 360 3 0 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -480 310 0 0 {name=R7
 W=2.85
 L=5262
@@ -471,7 +471,7 @@ mult=1}
 C {lab_pin.sym} -480 255 0 0 {name=l38 sig_type=std_logic lab=r7}
 C {lab_pin.sym} -420 200 0 1 {name=l39 sig_type=std_logic lab=r7}
 C {lab_pin.sym} -520 310 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {gnd.sym} -480 360 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} -480 360 3 0 {name=l41 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 520 310 0 0 {name=R6
 W=2.85
 L=5262
@@ -481,7 +481,7 @@ mult=1}
 C {lab_pin.sym} 520 255 0 0 {name=l42 sig_type=std_logic lab=r6}
 C {lab_pin.sym} 580 200 0 1 {name=l43 sig_type=std_logic lab=r6}
 C {lab_pin.sym} 480 310 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {gnd.sym} 520 360 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 520 360 3 0 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -140 0 0 {name=M8[1:8]
 W=20
 L=20
@@ -629,4 +629,4 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1000 470 0 1 {name=l65 sig_type=std_logic lab=r11}
 C {lab_pin.sym} 960 530 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {gnd.sym} 1000 580 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1000 580 3 0 {name=l67 sig_type=std_logic lab=vss}

@@ -533,7 +533,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 4230 -100 0 0 {name=l49 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 4290 60 0 0 {name=l50 sig_type=std_logic lab=bias}
-C {gnd.sym} 4350 110 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 4350 110 3 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4450 60 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} -20 1180 0 0 {name=Q1
 model=pnp_05v5_W3p40L3p40
@@ -541,7 +541,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 100 0 0 {name=l53 sig_type=std_logic lab=a}
 C {lab_pin.sym} -60 1180 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {gnd.sym} 0 1230 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 0 1230 3 0 {name=l55 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=R1ATH1[1:5]
 W=1.41
 L=1050.6
@@ -662,7 +662,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1240 1130 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {gnd.sym} 1300 1180 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 1300 1180 3 0 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1550 250 0 0 {name=R1BTH1[1:5]
 W=1.41
 L=1050.6

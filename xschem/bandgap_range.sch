@@ -85,8 +85,8 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {vdd.sym} -180 -120 0 0 {name=l1 lab=vdd}
-C {gnd.sym} -180 120 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -180 -120 1 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 120 3 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 0 0 1 {name=l3 sig_type=std_logic lab=range_b}
 C {lab_pin.sym} -80 -70 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 70 0 1 {name=l5 sig_type=std_logic lab=vss}

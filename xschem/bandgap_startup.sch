@@ -186,7 +186,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 0 -100 0 0 {name=l2 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 60 50 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {gnd.sym} 0 100 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 0 100 3 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 330 -250 0 0 {name=MPU0
 W=1
 L=1
@@ -223,7 +223,7 @@ spiceprefix=X}
 C {lab_pin.sym} 350 -100 0 0 {name=l6 sig_type=std_logic lab=pu}
 C {lab_pin.sym} 290 50 0 0 {name=l7 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 410 50 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {gnd.sym} 350 100 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 350 100 3 0 {name=l9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -200 0 0 {name=MREP
 W=10
 L=2
@@ -249,7 +249,7 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 700 -70 0 0 {name=l11 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 660 60 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {gnd.sym} 700 110 0 0 {name=l13 lab=vss}
+C {lab_pin.sym} 700 110 3 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -200 0 0 {name=MCMP
 W=1
 L=2
@@ -286,7 +286,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1100 -50 0 0 {name=l15 sig_type=std_logic lab=det}
 C {lab_pin.sym} 1040 100 0 0 {name=l16 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1160 100 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {gnd.sym} 1100 150 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 1100 150 3 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1330 -250 0 0 {name=MPL
 W=2
 L=1
@@ -324,7 +324,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1350 -100 0 0 {name=l21 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1290 50 0 0 {name=l22 sig_type=std_logic lab=det}
 C {lab_pin.sym} 1410 50 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {gnd.sym} 1350 100 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 1350 100 3 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -250 0 0 {name=MIP
 W=0.42
 L=0.5
@@ -362,7 +362,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1700 -100 0 0 {name=l27 sig_type=std_logic lab=tr}
 C {lab_pin.sym} 1640 50 0 0 {name=l28 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1760 50 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {gnd.sym} 1700 100 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 1700 100 3 0 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2030 -300 0 0 {name=MPU1
 W=1
 L=1
@@ -438,7 +438,7 @@ spiceprefix=X}
 C {lab_pin.sym} 2050 125 0 0 {name=l39 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1990 210 0 0 {name=l40 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2110 210 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {gnd.sym} 2050 260 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 2050 260 3 0 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 110 0 0 {name=CK
 model=cap_mim_m3_1
 W=20
@@ -446,7 +446,7 @@ L=20
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 2250 60 1 0 {name=l43 sig_type=std_logic lab=kick}
-C {gnd.sym} 2250 160 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 2250 160 3 0 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2530 -300 0 0 {name=MPX
 W=1
 L=1
@@ -501,7 +501,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 2550 30 0 0 {name=l49 sig_type=std_logic lab=nx1}
 C {lab_pin.sym} 2610 140 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {gnd.sym} 2550 190 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 2550 190 3 0 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2880 -300 0 0 {name=MPF
 W=8
 L=1
@@ -585,4 +585,4 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3300 30 0 0 {name=l63 sig_type=std_logic lab=pds}
 C {lab_pin.sym} 3260 140 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {gnd.sym} 3300 190 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 3300 190 3 0 {name=l65 sig_type=std_logic lab=vss}
