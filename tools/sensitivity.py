@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / 'tools'))
 from bandgap import ngspice  # noqa: E402
-from cells import CELLS  # noqa: E402
+import netlist  # noqa: E402
+from netlist import CELLS  # noqa: E402
 
 NETLISTS = ROOT / 'build/xschem'
 WORK = ROOT / 'build/sensitivity'
@@ -55,22 +56,38 @@ TAP_RATIO = 0.6
 DEFAULT_CODE = int(re.search(r'default_code=(\d+)', (ROOT / 'benches/pins.inc').read_text())[1])
 
 
+DEVICES = {}
+
+
+def devices(cell):
+    if cell not in DEVICES:
+        DEVICES[cell] = netlist.read(cell, NETLISTS)[1]
+    return DEVICES[cell]
+
+
 def group(cell, pattern):
     """Return the devices of a cell whose names match the pattern exactly."""
-    return [entry[0] for entry in CELLS[cell][1] if re.fullmatch(pattern, entry[0])]
+    return [device.name for device in devices(cell) if re.fullmatch(pattern, device.name)]
 
 
 def string_units():
     """Return the output string's units from out_1v0 down, and how many sit above out_0v6."""
-    units = group('bandgap_core', r'RS\d+')
-    above = next(index for index, name in enumerate(units)
-                 if any(entry[0] == name and 'out_0v6' in entry[2].values() for entry in CELLS['bandgap_core'][1]))
-    return units, above
+    units = {device.nets['P']: device for device in devices('bandgap_core') if re.fullmatch(r'RS\[\d+\]', device.name)}
+    order, node, above = [], 'out_1v0', None
+    while node in units:
+        if node == 'out_0v6':
+            above = len(order)
+        order.append(units[node].name)
+        node = units[node].nets['M']
+    if node != 'vss' or above is None or len(order) != len(units):
+        raise SensitivityError('the output string does not run from out_1v0 through out_0v6 to vss')
+    return order, above
 
 
 def trim_units_in_series(code):
     """Return the trim units of the segments that the code leaves in series."""
-    return [name for bit in range(5) if not (code >> bit) & 1 for name in group('bandgap_core', rf'RT{bit}_\d+')]
+    return [name for bit in range(5) if not (code >> bit) & 1
+            for name in group('bandgap_core', rf'RT{bit}(\[\d+\])?')]
 
 
 def contributors():
@@ -80,36 +97,36 @@ def contributors():
     amp = 'bandgap_amp'
     core = 'bandgap_core'
     entries = [
-        ('amplifier pair, inn side', amp, 'gate', group(amp, r'M1[A-Z]?')),
-        ('amplifier pair, inp side', amp, 'gate', group(amp, r'M2[A-Z]?')),
+        ('amplifier pair, inn side', amp, 'gate', group(amp, r'M1(\[\d+\])?')),
+        ('amplifier pair, inp side', amp, 'gate', group(amp, r'M2(\[\d+\])?')),
     ]
     for name, role in (('M3', 'load'), ('M4', 'load'), ('M6', 'second-stage mirror'),
                        ('M7', 'second-stage mirror'), ('M8', 'second-stage mirror'),
                        ('M9', 'second-stage mirror')):
-        entries.append((f'amplifier {role} {name}', amp, 'gate', group(amp, rf'{name}[A-Z]?')))
+        entries.append((f'amplifier {role} {name}', amp, 'gate', group(amp, rf'{name}(\[\d+\])?')))
     for name in ('R3', 'R4', 'R6', 'R7', 'R8', 'R9'):
         entries.append((f'amplifier degeneration {name}', amp, 'resistor', group(amp, name)))
     for leg, label in (('A', 'leg A'), ('B', 'leg B'), ('O', 'output leg')):
         entries += [
-            (f'{label} mirror units', core, 'gate', group(core, rf'MM{leg}\d+')),
-            (f'{label} degeneration', core, 'resistor', group(core, rf'RD{leg}\d+_\d+')),
+            (f'{label} mirror units', core, 'gate', group(core, rf'MM{leg}\[\d+\]')),
+            (f'{label} degeneration', core, 'resistor', group(core, rf'RD{leg}\d\[\d+\]')),
             (f'{label} cascode', core, 'gate', group(core, rf'MC{leg}')),
         ]
     for leg in 'AB':
         for half, label in (('T', 'top'), ('B', 'bottom')):
             entries += [
-                (f'R1{leg} {label} half, high_po', core, 'resistor', group(core, rf'R1{leg}{half}H\d+_\d+')),
-                (f'R1{leg} {label} half, generic', core, 'resistor', group(core, rf'R1{leg}{half}G_\d+')),
+                (f'R1{leg} {label} half, high_po', core, 'resistor', group(core, rf'R1{leg}{half}H\d+\[\d+\]')),
+                (f'R1{leg} {label} half, generic', core, 'resistor', group(core, rf'R1{leg}{half}G\[\d+\]')),
             ]
     units, above = string_units()
     entries += [
-        ('R0 fixed part', core, 'resistor', group(core, r'R0_\d+')),
+        ('R0 fixed part', core, 'resistor', group(core, r'R0\[\d+\]')),
         (f'R0 trim units in series (code {DEFAULT_CODE})', core, 'resistor', trim_units_in_series(DEFAULT_CODE)),
         ('R_out (the whole string)', core, 'resistor', units),
         (TAP, core, 'resistor', [(name, -TAP_RATIO / (1 - TAP_RATIO)) for name in units[:above]]
          + [(name, 1.0) for name in units[above:]]),
         ('Q1', core, 'pnp', ['Q1']),
-        ('Q2 units (all eight)', core, 'pnp', group(core, r'Q2[A-Z]')),
+        ('Q2 units (all eight)', core, 'pnp', group(core, r'Q2\[\d+\]')),
     ]
     return [entry for entry in entries if entry[3]]
 
@@ -123,7 +140,8 @@ def weighted(devices):
 
 
 def device_table(cell):
-    return {name: (symbol, parameters) for name, symbol, _, parameters, _ in CELLS[cell][1]}
+    return {device.name: (device.model, {key: device.number(key) for key in ('W', 'L')})
+            for device in devices(cell) if 'W' in device.parameters}
 
 
 def sigma(label, cell, kind, devices):
@@ -172,7 +190,7 @@ def perturb(text, tag, label, kind, devices, value):
         if weight is None:
             continue
         found.add(words[0].lower())
-        name = words[0][1:].lower()
+        name = re.sub(r'\W', '_', words[0][1:].lower())
 
         # gate group: one flat source in series with the common gate
         if kind == 'gate':
@@ -182,7 +200,7 @@ def perturb(text, tag, label, kind, devices, value):
         # resistor: a source that follows the resistor's own drop is a change of R
         elif kind == 'resistor':
             node, other = words[1], words[2]
-            inner = f'{node}_{name}_{tag}'
+            inner = re.sub(r'\W', '_', f'{node}_{name}_{tag}')
             words[1] = inner
             extra.append(f'b{name}_{tag} {node} {inner} v = {weight * value / 100:.9g}'
                          f' * (v({inner}) - v({other}))')
@@ -190,7 +208,7 @@ def perturb(text, tag, label, kind, devices, value):
         # pnp: an Is error is a V_BE step of V_T ln(1 + error) at the emitter
         else:
             node = words[3]
-            inner = f'{node}_{name}_{tag}'
+            inner = re.sub(r'\W', '_', f'{node}_{name}_{tag}')
             words[3] = inner
             extra.append(f'b{name}_{tag} {node} {inner} v = -8.617333e-5 * (temper + {KELVIN})'
                          f' * ln(1 + {weight * value / 100:.9g})')

@@ -8,15 +8,20 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cells  # noqa: E402
+import netlist  # noqa: E402
 
 # area capacitance of the kit's p2ps model at the nominal corner, fF/um2
 P2PS_FF_UM2 = 0.106
 TAPS = ['tap_a', 'tap_b']
 
-# the schematic's former estimate at each tap: half the generic strips of both
-# halves that meet there, plus 40 fF of wire
-ESTIMATE_FF = 2 * P2PS_FF_UM2 * cells.R1_GENERIC_W * cells.R1_GENERIC_STRIPS * cells.R1_GENERIC_L / 2 + 40
+
+
+def estimate_ff():
+    """Return the schematic's former estimate at each tap: half the generic strips of both
+    halves that meet there, plus 40 fF of wire."""
+    _, devices = netlist.read('bandgap_core')
+    half = [device for device in devices if re.fullmatch(r'R1ATG\[\d+\]', device.name)]
+    return 2 * sum(P2PS_FF_UM2 * device.number('W') * device.number('L') for device in half) / 2 + 40
 
 
 def value(text):
@@ -86,11 +91,12 @@ def main():
           f'{sum(strip_ff.values()) / 1000:.1f} pF in all', flush=True)
 
     # Report the taps at the nominal corner, with the strips of the two halves that meet there
+    estimate = estimate_ff()
     print(f'{"net":8} {"Magic":>9} {"strips":>9} {"total":>9} {"halves":>9} {"estimate":>9}   fF, nominal corner')
     for tap in TAPS:
         total = magic_ff[tap] + strip_ff[tap]
         print(f'{tap:8} {magic_ff[tap]:9.1f} {strip_ff[tap]:9.1f} {total:9.1f} '
-              f'{halves_ff(tap, strips, inner):9.1f} {ESTIMATE_FF:9.1f}')
+              f'{halves_ff(tap, strips, inner):9.1f} {estimate:9.1f}')
     return 0
 
 
