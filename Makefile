@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/bandgap_core.gds
 STRIPS := build/extracted/bandgap_core_strips.spice
 
-.PHONY: all netlists schematics layout check test signoff pending plots clean crossings
+.PHONY: all netlists layout check test signoff pending plots clean crossings
 
 all: netlists layout build/spice/dualrange_bandgap_loop.spice
 	@echo "VREF at typical, default code:"
@@ -20,17 +20,21 @@ all: netlists layout build/spice/dualrange_bandgap_loop.spice
 # netlists from the schematics
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(CELLS:%=xschem/%.sch) tools/typeout_schematics.py
-	$(PYTHON) tools/typeout_schematics.py --netlist build/xschem
+# xschem needs ~/.xschem, or some runs exit 1 with no netlist. Undo is kept in
+# memory because runs started together can fail with undo on disk. xschem exits
+# 0 even when a symbol is missing, so the netlist itself is checked.
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/$(@D) -N $(@F) $< < /dev/null > $(@D)/$*.log 2>&1 || (tail -20 $(@D)/$*.log && false)
+	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@" && rm -f $@ && false)
+	@! grep -q 'IS MISSING' $@ || (echo "a symbol of $* is missing" && rm -f $@ && false)
 
-# type the schematics out again from tools/cells.py
-schematics:
-	$(PYTHON) tools/typeout_schematics.py
-
-# core layout, drawn by a Magic script from the sizes in tools/cells.py
+# core layout, drawn by a Magic script from the sizes in the core netlist
 layout: $(LAYOUT) $(STRIPS) build/spice/dualrange_bandgap_strips_loop.spice
 
-build/layout/core_sizes.tcl: tools/cells.py tools/layout_sizes.py
+build/layout/core_sizes.tcl: build/xschem/bandgap_core.spice tools/layout_sizes.py tools/netlist.py
 	$(PYTHON) tools/layout_sizes.py $@
 
 $(LAYOUT): layout/bandgap_core.tcl build/layout/core_sizes.tcl
@@ -43,7 +47,7 @@ $(LAYOUT): layout/bandgap_core.tcl build/layout/core_sizes.tcl
 build/extracted/bandgap_core.spice: $(LAYOUT) build/xschem/bandgap_core.spice
 	signoff extract signoff/bandgap_core.toml bandgap_core
 
-$(STRIPS): build/extracted/bandgap_core.spice tools/strip_caps.py
+$(STRIPS): build/extracted/bandgap_core.spice build/xschem/bandgap_core.spice tools/strip_caps.py
 	$(PYTHON) tools/strip_caps.py $< $@
 
 # top level on the project's netlist with a loop probe; the core is renamed,
