@@ -231,3 +231,11 @@ Phase margin on the extracted core
 
 With the first amplifier, the extracted core gave 39 to 50 degrees of phase margin. The matched and
 recompensated amplifier gives 57.9 to 72.3 degrees (loop bench in the sign-off run, extracted core).
+
+Supply symbols as global nets
+-----------------------------
+
+The first drawn schematics tied vdd and vss with xschem's supply symbols, which netlist a `.GLOBAL`
+line. The netlists then joined the cells' vdd and vss to every node of those names in the deck,
+and the sensitivity run's nominal point sat at 1.45 V at -40 C with a dead core. The schematics use
+plain net labels for the supplies, and the netlist test fails on any `.GLOBAL` line.

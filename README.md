@@ -37,9 +37,17 @@ written yet, and two rows of the project's own are still open (see Results).
 ```
 
 Every cell also connects to vdd and vss. The top level `spice/dualrange_bandgap.spice` is
-hand-written SPICE. The five leaf cells are xschem schematics in `xschem/`, typed out by
-`tools/typeout_schematics.py` from the device tables in `tools/cells.py`, which carry the reason for
-every size. Edit the tables and run `make schematics` to type the schematics out again.
+hand-written SPICE. The five leaf cells are drawn xschem schematics in `xschem/`, placed in
+signal-flow order, with the reason for each size written beside the device. Repeated units are
+instance arrays (`Q2[7:0]`, `MMA[1:4]`) and series strips are arrays on bus nets (`R1ATG[1:40]` from
+`a,r1atg[1:39]` to `r1atg[1:39],tap_a`), so every unit is its own instance in the netlist and keeps
+its own mismatch. `make netlists` writes `build/xschem/*.spice` with xschem in batch mode.
+
+The drawn schematics replaced schematics that a script had typed out from device tables. Their
+netlists were compared once with the typed-out ones by netgen, cell by cell for all five cells
+(`netgen -batch lvs "old.spice cell" "new.spice cell" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
+out.txt`), and all five matched with equal device parameters. Only the inner nodes of the series
+strips were renamed. This comparison is not repeated in CI.
 
 ## Pins
 
@@ -122,7 +130,6 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make` | netlists the schematics with xschem, draws and extracts the core, and prints VREF on both ranges at typical |
 | `make layout` | draws the core with Magic into `build/layout/bandgap_core.gds`, extracts it and adds the generic strips' capacitance |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make schematics` | types the schematics out again from `tools/cells.py` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make crossings` | runs the shortest case of every bench at the crossings (ss and -40 C at 1.98 V, ff and 125 C at 1.62 V, ss with res low, ff with res high) and the untrimmed drift at codes 0 and 31 at ss_cold, outside CI |
 | `make plots` | draws `doc/drift.png` from the last sign-off run |
@@ -140,8 +147,8 @@ layout` takes about 6 s, of which Magic draws for 1 s and the extraction takes 5
 The core is drawn by `layout/bandgap_core.tcl`, a Magic script that places the kit's own device
 generators (the resistor and MOS PCells and the fixed pnp cell) by coordinates computed in loops, and
 wires them with no router. It takes every size from `build/layout/core_sizes.tcl`, which
-`tools/layout_sizes.py` types out of the named constants and the device table in `tools/cells.py`, so a
-change of a strip length or count reaches the layout with the next `make`. `doc/layout.png` shows the
+`tools/layout_sizes.py` reads from the core's netlisted schematic (`build/xschem/bandgap_core.spice`),
+so a change of a strip length or count in the schematic reaches the layout with the next `make`. `doc/layout.png` shows the
 result.
 
 | Block | Place | Matching |
