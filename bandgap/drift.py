@@ -1,6 +1,8 @@
 """Box-method temperature drift."""
 
+import argparse
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -123,3 +125,32 @@ def box_drift_from_file(path, **kw):
         return box_drift_ppm(temps, volts, **kw)
     except SweepError as error:
         raise SweepError(f"{path}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m bandgap.drift",
+        description="Box-method drift of VREF measured over -40 to 125 C.")
+    parser.add_argument("file", help="text file of 'temperature_c vref_volts' lines, '#' for comments")
+    arguments = parser.parse_args(argv)
+
+    try:
+        temps, volts = read_sweep(arguments.file)
+        print(f"read {temps.size} points from {arguments.file}", file=sys.stderr)
+        drift = box_drift_ppm(temps, volts)
+    except SweepError as error:
+        message = str(error)
+        if not message.startswith(str(arguments.file)):
+            message = f"{arguments.file}: {message}"
+        print(f"bandgap.drift: {message}", file=sys.stderr)
+        return 1
+
+    low, high = int(np.argmin(volts)), int(np.argmax(volts))
+    print(f"drift_ppm = {drift:.3f}")
+    print(f"vref_min_v = {volts[low]:.6f} at {temps[low]:g} C")
+    print(f"vref_max_v = {volts[high]:.6f} at {temps[high]:g} C")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

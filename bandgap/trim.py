@@ -1,6 +1,9 @@
 """Trim code search."""
 
+import argparse
 import math
+import sys
+from pathlib import Path
 
 
 class TrimError(ValueError):
@@ -74,3 +77,118 @@ def search_code(measure, target, lowest=0, highest=31):
     if target - seen[low] <= seen[high] - target:
         return low, seen[low]
     return high, seen[high]
+
+
+# Tester's command line
+
+TARGET_VOLTS = 1.000
+CODES = range(32)
+EXIT_FAILED = 1
+EXIT_MEASURE_NEXT = 3
+
+
+class MissingCode(LookupError):
+    """A code that the search needs and the file does not hold."""
+
+
+def pin_levels(code):
+    """Return the levels of trim4..trim0 for code, as a string of five digits."""
+    return format(code, '05b')
+
+
+def read_codes(path):
+    """Read a file of 'code vref_volts' lines and return {code: volts}.
+
+    Blank lines and lines starting with '#' are skipped. Every other line must
+    hold a code from 0 to 31 and a finite voltage, and no code may repeat.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TrimError(f"{path}: cannot read measurements ({error.strerror})") from error
+
+    values = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+
+        where = f"{path}:{line_number}"
+        fields = stripped.split()
+        if len(fields) != 2:
+            raise TrimError(f"{where}: expected 2 columns, found {len(fields)}: {stripped!r}")
+        try:
+            code, volts = int(fields[0]), float(fields[1])
+        except ValueError:
+            raise TrimError(f"{where}: not a code and a voltage: {stripped!r}") from None
+        if code not in CODES:
+            raise TrimError(f"{where}: code {code} is outside 0 to 31")
+        if not math.isfinite(volts):
+            raise TrimError(f"{where}: voltage is not finite: {stripped!r}")
+        if code in values:
+            raise TrimError(f"{where}: code {code} is given twice")
+        values[code] = volts
+
+    # Check the whole response, not only the codes that the search visits
+    ordered = sorted(values.items())
+    for (low, low_volts), (high, high_volts) in zip(ordered, ordered[1:]):
+        if not high_volts > low_volts:
+            raise TrimError(
+                f"{path}: VREF does not rise with code: code {low} gives {low_volts!r} V, "
+                f"code {high} gives {high_volts!r} V"
+            )
+    return values
+
+
+def search_file(values, target=TARGET_VOLTS):
+    """Run search_code on measured values; raise MissingCode for the codes it needs next."""
+
+    def measure(code):
+        if code not in values:
+            raise MissingCode(code)
+        return values[code]
+
+    try:
+        return search_code(measure, target, CODES[0], CODES[-1])
+    except MissingCode as missing:
+        code = missing.args[0]
+        # The search takes both end codes before anything else
+        needed = [code]
+        if code == CODES[0] and CODES[-1] not in values:
+            needed.append(CODES[-1])
+        raise MissingCode(*needed) from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m bandgap.trim",
+        description="Choose the trim code from VREF measured at 27 C on the 1.000 V range.")
+    parser.add_argument("file", help="text file of 'code vref_volts' lines, '#' for comments")
+    arguments = parser.parse_args(argv)
+
+    try:
+        values = read_codes(arguments.file)
+        print(f"read {len(values)} codes from {arguments.file}", file=sys.stderr)
+        code, volts = search_file(values)
+    except MissingCode as missing:
+        codes = list(missing.args)
+        for needed in codes:
+            print(f"next = {needed} (trim4..trim0 = {pin_levels(needed)})")
+        listed = " and ".join(str(needed) for needed in codes)
+        print(f"bandgap.trim: the search needs code {listed}, which {arguments.file} lacks; "
+              f"measure it and run again", file=sys.stderr)
+        return EXIT_MEASURE_NEXT
+    except TrimError as error:
+        print(f"bandgap.trim: {error}", file=sys.stderr)
+        return EXIT_FAILED
+
+    print(f"code = {code}")
+    print(f"trim4..trim0 = {pin_levels(code)}")
+    print(f"vref_v = {volts:.6f}")
+    print(f"error_mv = {(volts - TARGET_VOLTS) * 1000:+.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
