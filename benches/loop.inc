@@ -39,6 +39,12 @@ let return_i = through/(1 - through)
 let gain = (ac1.return_v*return_i - 1)/(ac1.return_v + return_i + 2)
 let gain_db = db(gain)
 let phase = 180/pi*cph(gain)
+
+* Write the loop gain into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt gain_db phase
+
 let pm_deg = -180
 meas ac crossing when gain_db=0
 meas ac phase_at find phase when gain_db=0

@@ -31,5 +31,13 @@ if abs(op1.vref_op/op1.target - 1) > op1.window
   let density_uv = 1e6
 end
 print density_uv
+
+* Sweep the spectrum after the figure is taken, and write it into the run folder.
+* The one-point run above makes no integrated plot, so the sweep's spectrum is noise2.
+noise v(vref) vsupply dec 10 1 1meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
 .endc
 .end

@@ -25,6 +25,12 @@ let target = v(target)
 let window = v(window)
 ac dec 10 10 1meg
 let rejection = -db(v(vref))
+
+* Write the rejection curve into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
+
 let psrr_db = 0
 meas ac rejection_1k find rejection at=1k
 let psrr_db = rejection_1k

@@ -16,6 +16,12 @@ rrampend rampend 0 1meg
 .tran 0.2u {ramp_us*1u + 400u}
 .control
 run
+
+* Write the transient into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vdd) v(vref)
+
 let ramp_end = v(rampend)[0]
 let final = v(vref)[length(v(vref)) - 1]
 let target = v(target)[0]
