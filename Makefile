@@ -83,9 +83,11 @@ pending:
 clean:
 	rm -rf build
 
-# drift plot for the documents, from the last sign-off run
-plots:
-	$(PYTHON) tools/plot_drift.py doc/drift.png
+# datasheet curves from a sign-off run (the last full one by default), and the layout
+PLOT_RUN ?= build/signoff/bandgap
+plots: $(LAYOUT)
+	$(PYTHON) tools/plot_datasheet.py $(PLOT_RUN)
+	$(PYTHON) tools/plot_layout.py $(LAYOUT) doc/layout.png --width 600
 
 # shortest case of every bench at the crossings, and the untrimmed drift at
 # codes 0 and 31 at ss_cold, outside CI
