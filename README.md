@@ -10,8 +10,9 @@ cancels most of the T ln T bow of V_BE. Each CTAT resistor is split at its midpo
 senses the two taps, which keeps its PMOS input pair saturated at 1.62 V, slow and cold.
 
 Every block is on transistors, and the core is drawn in Magic, checked for DRC and LVS, and simulated
-from its extraction in every row. The Python model of errors and noise and the datasheet are not
-written yet, and two rows of the project's own are still open (see Results).
+from its extraction in every row. The Python model of errors and noise is not written yet, the
+datasheet (`doc/datasheet.md`) is a draft without it, and two rows of the project's own are still
+open (see Results).
 
 ## Block diagram
 
@@ -100,15 +101,23 @@ Rows of the project's own, from the same run:
 | drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 11.3 to 41.7, 4 samples over | pending |
 | drift_1v0_crossed, drift_0v6_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 16.4 and 15.0 | met |
 | psrr_1khz_low_supply (ff, res low, 1.62 V, 125 C) | at least 45 dB | 43.5 / 48.0 | pending |
+| trim_step (largest step between adjacent codes, 27 C, 1.000 V range) | at most 5.0 mV | 4.03 at tt, 4.01 at ss_cold, 4.03 at ff_hot | met |
+| trim_monotonic (smallest step between adjacent codes) | at least 0.5 mV | 2.66 at tt, 2.64 at ss_cold, 2.67 at ff_hot | met |
 
-Every open item, and the parts not built yet (the model, the second circuit fault and the datasheet),
+The two trim rows are newer than the sign-off run. Their figures come from a run of the trim_curve
+bench at the three corners without samples, on the same circuit, which takes about 75 s a corner on
+one thread.
+
+Every open item, and the parts not built yet (the model and the second circuit fault),
 are listed with their reasons in `signoff/pending`, which `make check` prints. The mismatch row is
 open because a flat error of the untrimmed output turns into slope under the one-point PTAT trim, and
 the CTAT-shaped mismatch of R1's halves does so twice over; `doc/core.rst` gives the trade against the
 process combinations and `doc/sensitivity.rst` the contributors.
 
-`doc/drift.png` shows the trimmed output against temperature at the three corners, plotted by
-`tools/plot_drift.py` from the drift bench's sweeps of the sign-off run.
+The datasheet's curves in `doc/` (drift, trim, psrr, loop, startup, noise and layout) are drawn by
+`tools/plot_datasheet.py` from the curves that the benches write into their run folders, and by
+`tools/plot_layout.py` from the core's GDS. The present ones come from a run at the three corners
+without mismatch samples, on the same circuit as the sign-off run.
 
 ## Building and checking
 
@@ -125,7 +134,7 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make schematics` | types the schematics out again from `tools/cells.py` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make crossings` | runs the shortest case of every bench at the crossings (ss and -40 C at 1.98 V, ff and 125 C at 1.62 V, ss with res low, ff with res high) and the untrimmed drift at codes 0 and 31 at ss_cold, outside CI |
-| `make plots` | draws `doc/drift.png` from the last sign-off run |
+| `make plots` | draws the datasheet's curves from the last sign-off run (`PLOT_RUN=FOLDER` for another out folder) and the layout picture |
 | `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`. On eight cores, shared
@@ -199,9 +208,16 @@ because signoff replaces the definition of a listed cell with its own.
 | noise | deck: .noise at vref | density_uv at 1 kHz |
 | trim | command (`benches/trim_bench.py`): trim-code search at 27 C on the 1.000 V range, both ranges checked with that code | error_1v0_mv, error_0v6_mv |
 | drift | command (`benches/drift_bench.py`): the same trim, then one start-up every 5 C from -40 to 125 C on both ranges, box method | tc_1v0_ppm, tc_0v6_ppm |
+| trim_curve | command (`benches/trim_curve.py`): one start-up at 27 C for each of the 32 codes on the 1.000 V range | step_min_mv, step_max_mv |
+
+The psrr, loop, startup and noise decks also write their curves into the run folder with `wrdata`
+(psrr.txt, loop.txt, startup.txt and noise.txt), the drift bench writes sweep_range0.txt and
+sweep_range1.txt, and the trim_curve bench trim_curve.txt. The noise deck sweeps the spectrum only
+after it has printed its figure at 1 kHz.
 
 The trim search (`bandgap/trim.py`) and the box-method drift (`bandgap/drift.py`) are product code
-with their own tests in `tests/`. A bench must not pass a dead core. Every deck checks vref against
+with their own tests in `tests/`. A production tester runs them as `python3 -m bandgap.trim FILE`
+and `python3 -m bandgap.drift FILE` on measured values, as the datasheet's trim procedure describes. A bench must not pass a dead core. Every deck checks vref against
 the corner window where it takes its figure (widened by the trim range at another code and by five
 sigma of the mismatch limit on a mismatch sample) and prints a failing figure otherwise. Figures start
 from failing values. The .ac, .noise and loop benches reach their operating point by a transient
