@@ -175,9 +175,12 @@ def main(argv=None):
         codes = list(missing.args)
         for needed in codes:
             print(f"next = {needed} (trim4..trim0 = {pin_levels(needed)})")
-        listed = " and ".join(str(needed) for needed in codes)
-        print(f"bandgap.trim: the search needs code {listed}, which {arguments.file} lacks; "
-              f"measure it and run again", file=sys.stderr)
+        if len(codes) == 1:
+            wanted = f"code {codes[0]}, which {arguments.file} lacks; measure it"
+        else:
+            listed = " and ".join(str(needed) for needed in codes)
+            wanted = f"codes {listed}, which {arguments.file} lacks; measure them"
+        print(f"bandgap.trim: the search needs {wanted} and run again", file=sys.stderr)
         return EXIT_MEASURE_NEXT
     except TrimError as error:
         print(f"bandgap.trim: {error}", file=sys.stderr)

@@ -42,7 +42,7 @@ def test_missing_code(name, codes):
     assert result.returncode == 3
     named = [line.split()[2] for line in result.stdout.splitlines() if line.startswith("next = ")]
     assert named == codes
-    assert "measure it and run again" in result.stderr
+    assert result.stderr.rstrip().endswith("and run again")
 
 
 def test_each_step_names_the_next_code(tmp_path):
