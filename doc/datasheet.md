@@ -6,8 +6,8 @@ to 1.98 V supply over -40 to 125 °C, and draws about 11 µA. The output is mean
 ADC reference buffer, a 10 pF load with no DC current.
 
 The PTAT current is set by R0, which the five trim pins adjust in 31 binary steps that average
-3.3 mV at 1.000 V. You trim the part once, at 27 °C on the 1.000 V range, and the same code serves both
-ranges. The CTAT resistors combine two poly kinds with different temperature coefficients, which
+3.3 mV at 1.000 V. You trim the part once, at 27 °C on the 1.000 V range, and the same code serves
+both ranges. The CTAT resistors combine two poly kinds with different temperature coefficients. This
 cancels most of the bow of V_BE and keeps the trimmed drift under 30 ppm/°C.
 
 ## Block diagram
@@ -57,7 +57,7 @@ connects to vdd and vss. The core is drawn in Magic and occupies 1.56 mm².
 | Temperature | -40 to 125 °C |
 | Load on vref | 10 pF, no DC load |
 | Pin levels | static CMOS, high at vdd and low at vss |
-| Supply ramp | 10 µs to 1 ms from 0 V |
+| Supply ramp from 0 V | 10 µs and 1 ms, the two ramps simulated |
 
 The trim pins must be held static while the reference runs. The benches drive each pin through
 1 kΩ from the supply node or ground, so every figure below already includes the supply ripple that a
@@ -106,7 +106,7 @@ extraction with each generic poly strip's substrate capacitance added. No figure
 | Phase margin | 30 samples at tt, both ranges | 64.3 | | 70.3 | ° | at least 50 | S, extracted core |
 | Phase margin | strips, both ranges | 70.9<br>68.7 | 74.4<br>72.0 | 74.4<br>75.2 | ° | at least 50 | S, strips |
 | Start-up to 1 % of final | 10 µs supply ramp, time after the ramp's end | 70.3<br>70.7 | 86.0<br>85.9 | 152.1<br>148.3 | µs | at most 200 | S, extracted core |
-| Start-up to 1 % of final | 1 ms supply ramp | | 0 | | µs | at most 200 | S, extracted core |
+| Start-up to 1 % of final | 1 ms supply ramp | 0 | 0 | 0 | µs | at most 200 | S, extracted core |
 | Start-up to 1 % of final | 30 samples at tt, both ramps and ranges | 0 | | 96.6 | µs | at most 200 | S, extracted core |
 | Output noise density at 1 kHz | default code | 2.25<br>1.35 | 2.33<br>1.40 | 2.52<br>1.48 | µV/√Hz | at most 1.0 (stretch) | S, extracted core |
 
@@ -115,9 +115,9 @@ untrimmed output at tt. The trims at ss_cold and ff_hot choose code 17 and leave
 -0.48 mV. A start-up time of 0 means that the output was inside its final 1 % band when the 1 ms
 ramp ended.
 
-Note that vref overshoots during start-up. In run T it peaked at 1.42 V on
-the 1.000 V range and at 0.86 V on the 0.600 V range after a 10 µs ramp at tt, and at 1.16 V after a
-1 ms ramp at ss_cold. A circuit on vref must withstand these levels at power-up.
+Note that vref overshoots during start-up. In run T it peaked at 1.42 V on the 1.000 V range and at
+0.86 V on the 0.600 V range after a 10 µs ramp at tt, and at 1.16 V after a 1 ms ramp at ss_cold. A
+circuit on vref must withstand these levels at power-up.
 
 ## Trim procedure
 
@@ -164,8 +164,8 @@ measurement can hide the true extreme.
 ## Curves
 
 The curves come from run T at the three corners, without mismatch samples. `make plots` draws them
-again from the last full sign-off run, and `make plots PLOT_RUN=FOLDER` from another out folder. In the PSRR and noise plots, solid lines are the 1.000 V
-range and dashed lines the 0.600 V range.
+again from the last full sign-off run, and `make plots PLOT_RUN=FOLDER` from another out folder. In
+the PSRR and noise plots, solid lines are the 1.000 V range and dashed lines the 0.600 V range.
 
 ![Output after trim against temperature](drift.png)
 
@@ -204,9 +204,9 @@ These items of the project's pending list are still open.
 | Item | Best figure | Limit | Reason |
 |---|---|---|---|
 | Drift on the 30 samples at tt, 1.000 V range | 41.7 ppm/°C worst (sample 22), 4 of 30 samples above the limit | at most 30 ppm/°C | The one-point PTAT trim turns any error that is not PTAT-shaped into slope. The untrimmed spread is 3.0 mV sigma, and its slope spread of about 11 ppm/°C sigma comes from the CTAT-shaped mismatch of R1's halves (7.1 ppm/°C), the amplifier's pair (6.8) and the legs (6.1). The typical slope is centred at -10 ppm/°C so that the process combinations stay under 20 ppm/°C. |
-| PSRR at 1 kHz at ff, resistors low, 1.62 V, 125 °C | 43.5 dB (48.0 dB on the 0.600 V range) | at least 45 dB | The output leg's cascode and mirror lose their headroom there: the mirror drain moves by 0.11 V per volt of supply against its gate bias, against 0.013 at 1.98 V. A smaller replica drop did not help. |
+| PSRR at 1 kHz at ff, resistors low, 1.62 V, 125 °C | 43.5 dB (48.0 dB on the 0.600 V range) | at least 45 dB | The output leg's cascode and mirror lose their headroom there. At 1 kHz the mirror drain moves by 0.11 V per volt of supply against its gate bias, where it moves by 0.013 V at 1.98 V. A smaller replica drop did not help. |
 | Core netlist with the generic strips' capacitance | phase margin 68.7° worst on that netlist | at least 50° | signoff does not accept the project's netlist, which adds each generic strip's substrate capacitance, as the core's extraction, because its LVS counts the added capacitors as devices. Every row runs on Magic's extraction, and the strips row of the phase margin stands in. |
 | Model against transistors | none | at most 1.5 mV | The Python model of errors and noise and its bench are not built yet, and neither is the planted circuit fault that moves a figure of the model. |
 
-Two stretch goals are missed and gate nothing: the drift at tt is 16.2 ppm/°C against 12 ppm/°C,
-and the output noise at 1 kHz is 2.52 µV/√Hz worst against 1.0 µV/√Hz.
+Two stretch goals are missed, and they gate nothing. The drift at tt is 16.2 ppm/°C against
+12 ppm/°C, and the output noise at 1 kHz is 2.52 µV/√Hz worst against 1.0 µV/√Hz.
