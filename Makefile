@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/bandgap_core.gds
 STRIPS := build/extracted/bandgap_core_strips.spice
 
-.PHONY: all netlists layout check test signoff pending plots clean crossings
+.PHONY: all netlists layout check test signoff model-table pending plots clean crossings
 
 all: netlists layout build/spice/dualrange_bandgap_loop.spice
 	@echo "VREF at typical, default code:"
@@ -67,7 +67,7 @@ build/spice/dualrange_bandgap_loop.spice: spice/dualrange_bandgap.spice
 	    -e 's/^\.ends/vprobe gate amp_out dc 0 ac {inject_v}\niprobe 0 gate dc 0 ac {inject_i}\n.ends/' $< > $@
 	@grep -q amp_out $@ || (echo "loop probe not inserted" && rm -f $@ && false)
 
-check: test signoff pending
+check: test signoff model-table pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -79,6 +79,10 @@ signoff: netlists layout build/spice/dualrange_bandgap_loop.spice
 	    signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
 	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
+
+# the model's predictions beside the transistors' figures of the same run
+model-table:
+	$(PYTHON) tools/model_table.py build/signoff/bandgap --markdown build/model_table.md
 
 pending:
 	@echo "Open items (signoff/pending):"
