@@ -490,6 +490,23 @@ def mismatch_sources(corner, folder, coefficients, code, temperature):
     return sources
 
 
+def run_pnp_noise(header, parts, corner, folder, temperature):
+    """Noise of Q1's and the Q2 units' V_BE at the loop's currents, at 1 kHz."""
+    point = model.solve(corner, temperature, DEFAULT_CODE)
+    lines = parts['q1'] + parts['q2'] + [f'iq1 0 a dc {point.current_q1:.6e} ac 0',
+                                         f'iq2 0 s5 dc {point.current_q2:.6e} ac 0']
+    control = [f'option temp={temperature}', 'alter iq1 ac=1', 'noise v(a) iq1 dec 1 1k 1k', 'setplot noise1',
+               'echo "noise q1 $&onoise_spectrum"', 'destroy all', 'alter iq1 ac=0', 'alter iq2 ac=1',
+               'noise v(s5) iq2 dec 1 1k 1k', 'setplot noise1', 'echo "noise q2 $&onoise_spectrum"']
+    output = ngspice.run(block_deck(header, None, 'pnp noise block', lines, '\n'.join(control)),
+                         folder, 'block_pnp_noise')
+    rows = [[name, float(value)] for name, value in re.findall(r'^noise (q[12]) (\S+)$', output, re.MULTILINE)]
+    if len(rows) != 2:
+        raise ngspice.SimulationError(f'pnp noise block: {len(rows)} figures, 2 expected')
+    with (folder / 'block_noise.txt').open('a') as handle:
+        handle.write(''.join(f'{name} {value:.10g}\n' for name, value in rows))
+
+
 def noise_sources(corner, folder, code, temperature):
     """Return every noise source at 1 kHz as model Errors per sqrt(Hz)."""
     noise = {name: value for name, value in model.read_rows(folder / 'block_noise.txt', [str, float])}
@@ -499,8 +516,8 @@ def noise_sources(corner, folder, code, temperature):
         'leg_a': Errors(leg_b=-noise['leg_a'] / point.current_a, leg_out=-noise['leg_a'] / point.current_a),
         'leg_b': Errors(leg_b=noise['leg_b'] / point.current_a),
         'leg_out': Errors(leg_out=noise['leg_out'] / (point.ratio_out * point.current_a)),
-        'q1': Errors(vbe_q1=model.thermal_voltage(temperature) * np.sqrt(2 * model.CHARGE / point.current_q1)),
-        'q2': Errors(vbe_q2=model.thermal_voltage(temperature) * np.sqrt(2 * model.CHARGE / point.current_q2)),
+        'q1': Errors(vbe_q1=noise['q1']),
+        'q2': Errors(vbe_q2=noise['q2']),
     }
     for name, relative in model.strip_noise(corner, point, temperature).items():
         sources[name] = Errors(**model.strip_terms(corner, temperature, {name: relative}, code))
@@ -545,6 +562,7 @@ def main():
     run_amplifier(header, cells, parts, corner, folder, vdd)
     corner = model.Corner(folder)
     coefficients = run_small_signal(header, cells, parts, corner, folder, vdd, temperature)
+    run_pnp_noise(header, parts, corner, folder, temperature)
     corner.q2_units = len(parts['q2'])
 
     # Untrimmed output, model against transistors

@@ -62,8 +62,9 @@ Besides the untrimmed output, the bench prints:
 - ``mismatch_drift_mean_ppm`` and ``mismatch_drift_over_30_pct``: the box drift after trim over 4000
   random draws of the same sources, with the trim moving in whole codes.
 - ``noise_1v0_uv`` and ``noise_0v6_uv``: the output noise at 1 kHz, estimated from ``.noise`` of
-  the amplifier block (input-referred) and of each leg of the mirror block, the thermal noise of
-  every strip and the shot noise of the pnps, through the loop's gains at DC.
+  the amplifier block (input-referred), of each leg of the mirror block and of Q1's and the Q2
+  units' V_BE at the loop's currents (shot and flicker noise), with the thermal noise of every strip,
+  through the loop's gains at DC.
 
 ``make model-table`` (part of ``make check``) prints these beside the transistors' figures of the
 same sign-off run.

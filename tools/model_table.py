@@ -17,11 +17,17 @@ class RunError(RuntimeError):
     """A run folder, log or figure that is missing."""
 
 
-def printed(path):
-    """Return the figures a command bench printed in its log."""
-    if not path.is_file():
-        raise RunError(f'{path} is missing')
-    return {name: float(value) for name, value in FIGURE.findall(path.read_text())}
+class Figures(dict):
+    """The figures that one command bench printed, by name."""
+
+    def __init__(self, path):
+        if not path.is_file():
+            raise RunError(f'{path} is missing')
+        super().__init__((name, float(value)) for name, value in FIGURE.findall(path.read_text()))
+        self.path = path
+
+    def __missing__(self, name):
+        raise RunError(f'{self.path} holds no {name}')
 
 
 def rows(spec):
@@ -71,8 +77,8 @@ def main():
 
     lines = ['| Quantity | Corner | Model | Transistors | Unit |', '|---|---|---|---|---|']
     for corner in CORNERS:
-        model = printed(spec / 'model' / corner / 'command.log')
-        drift = printed(spec / 'drift' / corner / 'command.log')
+        model = Figures(spec / 'model' / corner / 'command.log')
+        drift = Figures(spec / 'drift' / corner / 'command.log')
         entries = [
             ('Untrimmed output at -40, 27, 125 C, largest model error', model['error_mv'], None, 'mV'),
             ('dV_BE above V_T ln 8 at 27 C', model['delta_vbe_excess_mv'], None, 'mV'),
