@@ -64,8 +64,12 @@ low for a stretch row. Where the run is not built yet, the table says so.
    * - DR7
      - A model with V_T ln 8 and without the output leg's channel-length modulation misses by 4 to 5 mV.
      - medium
-     - Not built yet.
-     - model_agreement, pending with the model.
+     - The model takes dV_BE from a block run of Q1 against the eight Q2 units at the loop's current,
+       and the output leg's ratio from the mirror block with its drains at the loop's voltages. At 27 C
+       dV_BE exceeds V_T ln 8 by 0.62 to 0.67 mV over the three corners.
+     - model_agreement at every corner, with the model bench's delta_vbe_excess_mv and ratio_out; the
+       planted fault of seven Q2 units moves delta_vbe_excess_mv to -2.86 mV and fails
+       vref_1v0_typical.
    * - DR8
      - Above the dominant pole a ground-referenced output stage holds the mirror gate to ground, so
        PSRR is the loop gain at 1 kHz over g_m R_out.
