@@ -472,7 +472,11 @@ for {set unit 1} {$unit <= $count_of(bi)} {incr unit 2} {
     lappend bias_left MMBI$unit
     set bias_right [linsert $bias_right 0 MMBI[expr {$unit + 1}]]
 }
-set row [concat DUMMY $left $bias_left MMSE $bias_right $right DUMMY MCA MCO MCB MCSE MCR MCS]
+set cascodes {}
+for {set unit 1} {[info exists mos(MCA$unit)]} {incr unit} {
+    foreach leg {A O B} {lappend cascodes MC$leg$unit}
+}
+set row [concat DUMMY $left $bias_left MMSE $bias_right $right DUMMY $cascodes MCSE MCR MCS]
 
 set drain_of {a ca b cb o co bi bias}
 set cascode_of {MCA {ca a} MCB {cb b} MCO {co out_1v0} MCSE {cse sense}}
@@ -563,7 +567,7 @@ foreach item $row {
             endpoint lower:vss [expr {$x + $length / 2.0}]
         }
         default {
-            lassign [dict get $cascode_of $item] source drain
+            lassign [dict get $cascode_of [string trimright $item 0123456789]] source drain
             drop lower:$source $left_x $device_y
             drop lower:$drain $right_x $device_y
             drop lower:vcasc $x $gate_below

@@ -12,8 +12,11 @@ near 6. More starves the mirror at ss,
 T {MMA: four units of 0.5 uA, 400 um2 each.
 With the degeneration the legs match to
 about 0.1 % sigma.} 330 -270 0 0 0.2 0.2 {layer=8}
-T {MCA: cascode, W/L 10 keeps V_SD near 0.12
-V on the output leg at ss, 1.62 V.} 330 -130 0 0 0.2 0.2 {layer=8}
+T {MCA: four cascode units of W/L 10,
+one for each mirror unit. At ff, 1.62 V,
+125 C the output leg's cascode then sits
+in weak inversion with V_DSAT near 0.09 V
+and still holds the mirror drain.} 330 -130 0 0 0.2 0.2 {layer=8}
 T {Leg B: four units,
 degeneration and cascode
 as leg A.} 1630 -270 0 0 0.2 0.2 {layer=8}
@@ -34,8 +37,8 @@ trips the start-up alone.} 3980 -130 0 0 0.2 0.2 {layer=8}
 T {RCR: 900 kohm in four strips.
 Its 0.45 V leaves the mirror
 units 0.25 V of V_SD at tt.} 4680 -410 0 0 0.2 0.2 {layer=8}
-T {MCR: replica of a cascode at
-its current density, so vcasc
+T {MCR: replica of a cascode unit
+at its current density, so vcasc
 follows vdd one for one.} 4680 -130 0 0 0.2 0.2 {layer=8}
 T {MCS: 0.5 uA, mirrored from the
 amplifier bias diode.} 4680 40 0 0 0.2 0.2 {layer=8}
@@ -282,7 +285,7 @@ spiceprefix=X}
 C {lab_pin.sym} 0 -285 0 1 {name=l5 sig_type=std_logic lab=da1,da2,da3,da4}
 C {lab_pin.sym} -60 -220 0 0 {name=l6 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 100 -220 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -100 0 0 {name=MCA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -100 0 0 {name=MCA[1:4]
 W=20
 L=2
 nf=1
@@ -335,7 +338,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1300 -285 0 1 {name=l14 sig_type=std_logic lab=db1,db2,db3,db4}
 C {lab_pin.sym} 1240 -220 0 0 {name=l15 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1400 -220 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -100 0 0 {name=MCB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -100 0 0 {name=MCB[1:4]
 W=20
 L=2
 nf=1
@@ -388,7 +391,7 @@ spiceprefix=X}
 C {lab_pin.sym} 2650 -285 0 1 {name=l23 sig_type=std_logic lab=do1,do2,do3,do4}
 C {lab_pin.sym} 2590 -220 0 0 {name=l24 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2750 -220 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2630 -100 0 0 {name=MCO
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2630 -100 0 0 {name=MCO[1:4]
 W=20
 L=2
 nf=1
@@ -470,7 +473,7 @@ C {lab_pin.sym} 3650 -270 0 0 {name=l38 sig_type=std_logic lab=dse}
 C {lab_pin.sym} 3590 -220 0 0 {name=l39 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 3750 -220 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3630 -100 0 0 {name=MCSE
-W=2.5
+W=10
 L=2
 nf=1
 mult=1
@@ -497,7 +500,7 @@ mult=1}
 C {lab_pin.sym} 4350 -420 0 1 {name=l44 sig_type=std_logic lab=vdd,rcr[1:3]}
 C {lab_pin.sym} 4310 -350 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4330 -100 0 0 {name=MCR
-W=5
+W=20
 L=2
 nf=1
 mult=1
