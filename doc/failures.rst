@@ -188,6 +188,36 @@ Amplifier: no model bin
 A pfet_01v8 of W = 1600 um, L = 4 um has no model bin even with four fingers, because the bin
 follows the total width. The pair is four instances of 400 um a side.
 
+Output leg at ff, 1.62 V, 125 C
+-------------------------------
+
+The run of every bench at the crossings gave 43.5 dB of PSRR at 1 kHz at ff, res low, 1.62 V, 125 C
+on the 1.000 V range and 48.0 dB on the 0.600 V range (extracted core). The output leg has only
+0.62 V between vdd and out_1v0 for its degeneration, mirror and cascode. An operating point and a
+1 kHz run of that corner on the schematic showed the cascode MCO (one device of W/L 10) at 0.15 V
+of V_SD against a V_DSAT of 0.14 V, with g_m/g_ds near 7. Its source therefore followed vdd by only
+0.88 V/V, and the mirror units (0.27 V of V_SD against 0.19 V of V_DSAT) turned that into 15 nA/V of
+output current.
+
+Moving headroom from the mirror to the cascode does not help, because both sit near their V_DSAT. A
+replica drop of 0.4 V instead of 0.45 V gave 43.2 dB (schematic). With the replica strips 15 %
+shorter, the cascode had 0.22 V and followed vdd to 0.96 V/V, but the mirror fell to 0.20 V, its
+g_ds rose fourfold and PSRR fell to 42.6 dB (schematic, the corner's psrr deck run by ngspice with
+the strips edited in its netlist).
+
+Shorter cascodes of the same width, for a larger W/L, lost more to channel-length modulation than
+they gained in V_DSAT: 46.0 dB at L = 1 um and 44.5 dB at L = 0.5 um (schematic, same deck).
+
+Each cascode (MCA, MCB, MCO) is now four units of W/L 10, one for each mirror unit, and MCR and
+MCSE are four times as wide, so the replica keeps the cascodes' current density and the mirror keeps
+its 0.27 V. A single device of W = 80 um would not fit the height of the mirror row. The output
+cascode then runs in weak inversion with a V_DSAT of 0.09 V, and PSRR at that corner is 52.0 dB on
+the 1.000 V range and 56.4 dB on the 0.600 V range (extracted core, `signoff sim
+signoff/bandgap_crossings.toml psrr --corner ff_hot_low_supply --samples 0`). At tt, ss_cold and
+ff_hot the extracted core gives at least 49.6 dB of PSRR (46.3 dB at code 31), at least 57.7 degrees
+of phase margin and 14.2 to 18.7 ppm/C of drift, and on the schematic PSRR and phase margin moved by
+at most 0.4 dB and 1.1 degrees against the former cascodes.
+
 Drawn core
 ==========
 
