@@ -110,7 +110,7 @@ def contributors():
         entries += [
             (f'{label} mirror units', core, 'gate', group(core, rf'MM{leg}\[\d+\]')),
             (f'{label} degeneration', core, 'resistor', group(core, rf'RD{leg}\d\[\d+\]')),
-            (f'{label} cascode', core, 'gate', group(core, rf'MC{leg}')),
+            (f'{label} cascode', core, 'gate', group(core, rf'MC{leg}\[\d+\]')),
         ]
     for leg in 'AB':
         for half, label in (('T', 'top'), ('B', 'bottom')):
