@@ -174,6 +174,11 @@ class Corner:
                 chosen = chosen[np.argsort(chosen[:, 2])]
                 self.mirror_table[temperature] = chosen[:, 1:]
 
+        self.leg_a_range = (0.0, math.inf)
+        if self.mirror_table:
+            self.leg_a_range = (max(table[:, 1].min() for table in self.mirror_table.values()),
+                                min(table[:, 1].max() for table in self.mirror_table.values()))
+
         # Amplifier offset at the loop's own gate voltage
         self.offset_spline = None
         if amplifier:
@@ -299,9 +304,11 @@ def solve(corner, temperature, code, errors=Errors()):
             return 1.0
         return v_be2(current_q2) + current_q2 * r0 - v_b
 
-    # Bracket leg A's current by Q1's range in the pnp block run
+    # Bracket leg A's current by Q1's range in the pnp block run and the mirror's sweep
     lowest, highest = corner.lowest_current, corner.highest_current
-    current_a = brentq(leg_b_error, lowest + v_be1(lowest) / r1a, highest + v_be1(highest) / r1a, xtol=1e-15)
+    low = max(lowest + v_be1(lowest) / r1a, corner.leg_a_range[0])
+    high = min(highest + v_be1(highest) / r1a, corner.leg_a_range[1])
+    current_a = brentq(leg_b_error, low, high, xtol=1e-15)
     current_q1, v_a = leg_a(current_a)
     v_b = (k_a * v_a + v_os) / k_b
     ratio_b, ratio_out, gate = corner.mirror(current_a, temperature)

@@ -314,7 +314,7 @@ def run_mirror(header, cells, parts, corner, folder, vdd):
         point = model.solve(corner, temperature, DEFAULT_CODE)
         control += [f'option temp={temperature}'] + bias_lines(point, corner)
         # Sweep down from the legs' off state, which converges without stepping
-        control += [f'dc vgate {vdd - 0.5:.3f} {vdd - 1.3:.3f} -0.004',
+        control += [f'dc vgate {vdd - 0.15:.3f} {vdd - 1.3:.3f} -0.004',
                     f'wrdata mirror_{temperature}.txt i(va) i(vb) i(vout)', 'destroy all']
     ngspice.run(block_deck(header, None, 'mirror block', lines, '\n'.join(control)), folder, 'block_mirror')
 
@@ -337,7 +337,9 @@ def run_amplifier(header, cells, parts, corner, folder, vdd):
         point = model.solve(corner, temperature, DEFAULT_CODE)
         gates[temperature] = point.gate
         control += [f'option temp={temperature}', f'alter vgate dc={point.gate:.6f}'] + bias_lines(point, corner)
-        control += ['dc vd -1.5m 1.5m 5u', f'wrdata amp_{temperature}.txt v(amp_out)', 'destroy all']
+
+        # Sweep down, which converges without stepping where the upward sweep needs it
+        control += ['dc vd 1.5m -1.5m -5u', f'wrdata amp_{temperature}.txt v(amp_out)', 'destroy all']
     ngspice.run(block_deck(header, None, 'amplifier block', lines, '\n'.join(control)), folder, 'block_amp')
 
     table = []

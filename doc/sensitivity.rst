@@ -175,3 +175,9 @@ The sum agrees with sigma_1v0 of the sign-off run (3.04 mV over 30 samples). The
 now small, so the slope that the samples keep after trim is no longer set by the flat part alone: the
 R1 halves' CTAT-shaped mismatch counts as much as the pair, and the slope spread of about 12 ppm/C
 around the typical slope of -10 ppm/C leaves 4 of 30 samples above 30 ppm/C.
+
+This table was run with one cascode of W/L 10 in each leg. The cascodes are now four such units
+each, and ``python3 tools/sensitivity.py --only cascode`` on that circuit gives 0.02 to 0.05 mV of
+output sigma a leg, which does not move the sums. The other groups were not run again. The model of
+errors and noise (see its own design notes) gives the same split from the kit's coefficients at
+every sign-off run: 2.4 mV flat, 1.2 mV CTAT-shaped and 0.4 mV PTAT-shaped at tt.

@@ -10,9 +10,10 @@ cancels most of the T ln T bow of V_BE. Each CTAT resistor is split at its midpo
 senses the two taps, which keeps its PMOS input pair saturated at 1.62 V, slow and cold.
 
 Every block is on transistors, and the core is drawn in Magic, checked for DRC and LVS, and simulated
-from its extraction in every row. The Python model of errors and noise is not written yet, the
-datasheet (`doc/datasheet.md`) is a draft without it, and two rows of the project's own are still
-open (see Results).
+from its extraction in every row. A Python model of errors and noise (`bandgap/model.py`) predicts
+the output from block runs of the same circuit and is held to the transistors at every corner. The
+datasheet is `doc/datasheet.md`. One row of the project's own, the drift of every mismatch sample,
+is out of reach with this core's area (see Results).
 
 ## Block diagram
 
@@ -141,6 +142,7 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make crossings` | runs the shortest case of every bench at the crossings (ss and -40 C at 1.98 V, ff and 125 C at 1.62 V, ss with res low, ff with res high) and the untrimmed drift at codes 0 and 31 at ss_cold, outside CI |
+| `make model-table` | prints the model's predictions beside the transistors' figures of the last sign-off run (part of `make check`) |
 | `make plots` | draws the datasheet's curves from the last sign-off run (`PLOT_RUN=FOLDER` for another out folder) and the layout picture |
 | `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
 
@@ -216,6 +218,7 @@ because signoff replaces the definition of a listed cell with its own.
 | trim | command (`benches/trim_bench.py`): trim-code search at 27 C on the 1.000 V range, both ranges checked with that code | error_1v0_mv, error_0v6_mv |
 | drift | command (`benches/drift_bench.py`): the same trim, then one start-up every 5 C from -40 to 125 C on both ranges, box method | tc_1v0_ppm, tc_0v6_ppm |
 | trim_curve | command (`benches/trim_curve.py`): one start-up at 27 C for each of the 32 codes on the 1.000 V range | step_min_mv, step_max_mv |
+| model | command (`benches/model_bench.py`): block runs of the pnps, the strips, R0 with its switches, the mirror and the amplifier, the model solved from them, and the whole reference started up at -40, 27 and 125 C on both ranges | error_mv, and the model's predictions (see Model) |
 
 The psrr, loop, startup and noise decks also write their curves into the run folder with `wrdata`
 (psrr.txt, loop.txt, startup.txt and noise.txt), the drift bench writes sweep_range0.txt and
@@ -240,8 +243,11 @@ expected failure, because a parabola centred on 42.5 C and sampled every 5 C has
 values, which the repeat rule rejects as a stalled simulator. The same curve with its vertex at 41 C is
 checked exactly.
 
-The planted fault `tests/faults/swapped_inputs.patch` swaps the amplifier's inputs in a copy, and the
-sign-off run checks that vref_1v0_typical then fails.
+Two circuit faults are planted by the sign-off run, each as a patch on a copy, and vref_1v0_typical
+must fail with each: `tests/faults/swapped_inputs.patch` swaps the amplifier's inputs, and
+`tests/faults/seven_q2_units.patch` turns one Q2 unit into a dummy in both the schematic and the
+layout, so the core's LVS still matches while dV_BE falls by V_T ln(8/7). The layout fault
+`tests/faults/dummy_pnp_on_s5.patch` must fail the LVS of `signoff/bandgap_core.toml`.
 
 ## Checks run outside CI
 
@@ -270,12 +276,17 @@ sign-off run checks that vref_1v0_typical then fails.
   of V_SD, in weak inversion.
 - `python3 tools/sensitivity.py` on the first circuit and on the present one, in
   `doc/sensitivity.rst`.
+- The model bench at tt on a copy with `tests/faults/seven_q2_units.patch` applied (`signoff sim
+  signoff/bandgap.toml model --corner tt --samples 0`, extracted core, one cascode a leg): dV_BE
+  fell to 2.86 mV below V_T ln 8 (0.64 mV above it without the fault), the untrimmed output read
+  969 mV, so the bench printed its failing error_mv, and the model's trim code moved from 16 to 25.
 - The drift bench at the five process combinations while the generic share and the centring were
   chosen, in `doc/core.rst`.
 
 ## Design notes
 
-`doc/core.rst` gives the core's strip widths, the generic share of 0.25, the centring of the tt slope
+`doc/model.rst` gives the model's equations, the block run behind each term and what the model
+leaves out. `doc/core.rst` gives the core's strip widths, the generic share of 0.25, the centring of the tt slope
 and the drift runs behind them. `doc/sensitivity.rst` names the contributors to the untrimmed spread
 and their shape. The amplifier's pair is pfet_01v8 at 6,400 um2 a side with its n-wells on the
 common source, 0.10 mV sigma at the taps; its loads and mirror add 0.41 of that.
