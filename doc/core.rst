@@ -84,12 +84,12 @@ negative and the res-low combinations positive.
      - 469,000 um2
    * - 0.25, 1.46 um
      - -10
-     - 16.2
-     - 14.0
+     - 16.1
+     - 14.2
      - 18.7
-     - 16.4
+     - 16.9
      - 15.0
-     - 41.7, 4 of 30 over 30
+     - 35.8, 2 of 30 over 30
      - 206,000 um2
 
 The first two rows were run on the schematic with the first amplifier, before the matched one, and

@@ -100,21 +100,23 @@ low for a stretch row. Where the run is not built yet, the table says so.
        gain error there is larger than at ss_cold and ff_hot.
      - high
      - Generic share 0.25 with 1.46 um strips, which null the poly CD term, and the tt slope centred
-       near -10 ppm/C. The crossings now drift 16.4 and 15.0 ppm/C.
+       near -10 ppm/C. The crossings now drift 16.9 and 15.0 ppm/C.
      - signoff/bandgap_crossings.toml, drift at both crossings.
    * - SR2
      - Trimming out a flat mismatch error with the PTAT resistor leaves a slope of about 25 ppm/C per
        sigma of amplifier offset.
      - high
-     - The matched amplifier cut the untrimmed spread from 14.7 to 3.0 mV sigma, and the worst sample
-       from 90.8 to 41.7 ppm/C; 4 of 30 samples are still over 30 ppm/C, mostly from the CTAT-shaped
-       mismatch of R1's halves and the pair. Open.
+     - The matched amplifier cut the untrimmed spread from 14.7 to about 3 mV sigma (2.53 mV in the
+       present sign-off run), and the worst sample from 90.8 to 35.8 ppm/C; 2 of 30 samples are still
+       over 30 ppm/C, from the flat part (the pair and the legs) and the CTAT-shaped mismatch of R1's
+       halves, which the model puts at 8.0 and 7.5 ppm/C of slope sigma. Out of reach after three
+       recorded attempts.
      - drift_1v0_mismatch, the drift bench on the 30 samples at tt.
    * - SR3
      - The trim switches' R_on follows the pins, which follow vdd, so PSRR can fail at code 31.
      - medium
      - The pins are driven from the bench's supply node. The switches are 160 um wide with their
-       bodies on s5, the mirror degeneration is 0.2 V, and PSRR at code 31 is 46.1 dB at ss_cold.
+       bodies on s5, the mirror degeneration is 0.2 V, and PSRR at code 31 is 46.3 dB at ss_cold.
      - psrr_1khz_code31 at every corner.
    * - DR12
      - A pfet_01v8 pair at ss, 1.62 V, -40 C on a 0.40 V tap leaves its tail 0.02 to 0.15 V.
@@ -135,7 +137,7 @@ low for a stretch row. Where the run is not built yet, the table says so.
        unfavourable side then exceeds 30 ppm/C.
      - high
      - The tt slope is centred near -10 ppm/C with a generic share of 0.25, which keeps the process
-       combinations under 19 ppm/C; the mismatch row is still open at 41.7 ppm/C worst, 4 of 30 over.
+       combinations under 19 ppm/C; the mismatch row is out of reach at 35.8 ppm/C worst, 2 of 30 over.
      - drift_1v0_mismatch on the 30 samples; drift_1v0 and drift_0v6 at every corner and crossing.
    * - DR15
      - Narrow R1 high_po strips for the poly CD null raise the mismatch between R1's halves, a

@@ -269,3 +269,31 @@ The first drawn schematics tied vdd and vss with xschem's supply symbols, which 
 line. The netlists then joined the cells' vdd and vss to every node of those names in the deck,
 and the sensitivity run's nominal point sat at 1.45 V at -40 C with a dead core. The schematics use
 plain net labels for the supplies, and the netlist test fails on any `.GLOBAL` line.
+
+Model of errors and noise
+=========================
+
+Noise of the pnps from shot noise alone
+---------------------------------------
+
+The model first took the pnps' V_BE noise as collector shot noise, 15 nV/rtHz at Q1's current, and
+read 1.87 uV/rtHz at tt against the noise bench's 2.33. A .noise run of the pnp block at the loop's
+currents gives 126 nV/rtHz for Q1 at 1 kHz, mostly the base current's flicker noise. With that block
+run the model reads 2.37 uV/rtHz.
+
+Block sweeps that needed gmin stepping
+--------------------------------------
+
+With the kit's compatibility mode that signoff sets, the mirror block's gate sweep from the legs'
+full current upward, and the amplifier block's input sweep from negative to positive, needed gmin
+stepping at some points, and at ss_cold both dynamic and true gmin stepping failed once, which voids
+the run, with reltol 1e-6 as with the first setting of gmin at 1e-15. Both sweeps now run downward, from the
+legs' off state and from the amplifier's high output, with reltol 1e-5, and converge without a
+failed step at the three corners.
+
+Mirror sweep shorter than the loop's range
+------------------------------------------
+
+At ff_hot the mirror's legs still carried 1.4 uA at the top of the first gate sweep (vdd - 0.5 V), so
+the loop's solution fell outside the table and the search had no sign change. The sweep now starts
+at vdd - 0.15 V, and the model brackets leg A's current by the mirror table's range.

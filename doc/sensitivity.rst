@@ -171,10 +171,10 @@ default code 16, schematic netlists) gives, by group:
      - 2.98
      - 11.8
 
-The sum agrees with sigma_1v0 of the sign-off run (3.04 mV over 30 samples). The untrimmed spread is
-now small, so the slope that the samples keep after trim is no longer set by the flat part alone: the
+The sum agrees with sigma_1v0 of the sign-off run of that circuit (3.04 mV over 30 samples; the
+present circuit gives 2.53 mV). The untrimmed spread is now small, so the slope that the samples keep after trim is no longer set by the flat part alone: the
 R1 halves' CTAT-shaped mismatch counts as much as the pair, and the slope spread of about 12 ppm/C
-around the typical slope of -10 ppm/C leaves 4 of 30 samples above 30 ppm/C.
+around the typical slope of -10 ppm/C left 4 of 30 samples above 30 ppm/C in that run.
 
 This table was run with one cascode of W/L 10 in each leg. The cascodes are now four such units
 each, and ``python3 tools/sensitivity.py --only cascode`` on that circuit gives 0.02 to 0.05 mV of

@@ -55,6 +55,14 @@ def samples(table, row):
     return found
 
 
+def statistic(table, row, corner):
+    """Return a row's statistic over the samples, which signoff lists as 'CORNER, sigma of N samples'."""
+    for place, number in table.get(row, []):
+        if place.startswith(f'{corner},') and 'sigma' in place:
+            return number
+    raise RunError(f'no sigma of {row} at {corner} in the run')
+
+
 def trim_step(spec, corner):
     path = spec / 'trim_curve' / corner / 'trim_curve.txt'
     if not path.is_file():
@@ -93,10 +101,7 @@ def main():
              value(table, 'noise_1khz_stretch', f'{corner} range_select=1'), 'uV/rtHz'),
         ]
         if corner == 'tt':
-            try:
-                spread = statistics.stdev(samples(table, 'sigma_1v0'))
-            except RunError:
-                spread = value(table, 'sigma_1v0', corner)
+            spread = statistic(table, 'sigma_1v0', corner)
             drifts = samples(table, 'drift_1v0_mismatch')
             entries += [
                 ('Spread before trim, sigma', model['sigma_1v0_mv'], spread, 'mV'),

@@ -59,74 +59,99 @@ strips were renamed. This comparison is not repeated in CI.
 | vss | ground | substrate and pnp collectors |
 | vref | output | 1.000 V with range low, 0.600 V with range high; unbuffered, for a 10 pF load with no DC load |
 | range | input | selects the 0.600 V tap when high |
-| trim4..trim0 | input | binary trim of the PTAT resistor, about 3.2 mV a step at the 1.000 V range. The default code is 10000 (16), the one nearest 1.000 V untrimmed at tt: code 00000 gives 48 mV less and code 11111 55 mV more (operating bench at tt, extracted core) |
+| trim4..trim0 | input | binary trim of the PTAT resistor, 3.3 mV a step on average at the 1.000 V range. The default code is 10000 (16), the one nearest 1.000 V untrimmed at tt: code 00000 gives 48 mV less and code 11111 55 mV more (trim_curve bench at tt, extracted core) |
 
 The pins are static CMOS levels. The benches drive each through 1 kohm from the supply node or ground,
 so a high pin carries the supply ripple.
 
 ## Results
 
-Every figure below comes from the sign-off run of this version (`make check`, which runs `signoff
-run` on each configuration in `signoff/`), at the corners of the specification: tt (1.8 V, 27 C),
-ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 125 C). The
-core is simulated from Magic's C-only extraction of the drawn layout in every row (the run's netlist
-starts with "bandgap_core, extracted by Magic"); the amplifier, start-up, trim and range cells are
-simulated from their schematics with junction areas. signoff's own table labels these rows "on the
-schematic", because the configuration is of kind models. Where a row has both ranges, the figures are
-given as 1.000 V range / 0.600 V range.
+Every figure below comes from one sign-off run of this version: `.ci/run` on a clean clone, which
+runs `make check` and so `signoff run` on each configuration in `signoff/`. The corners are those of
+the specification: tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff,
+res and cap low, 1.98 V, 125 C). The core is simulated from Magic's C-only extraction of the drawn
+layout in every row (the run's netlist starts with "bandgap_core, extracted by Magic"); the
+amplifier, start-up, trim and range cells are simulated from their schematics with junction areas.
+signoff's own table labels these rows "on the schematic", because the configuration is of kind
+models. Where a row has both ranges, the figures are given as 1.000 V range / 0.600 V range.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | vref_1v0_typical | 990 to 1010 mV | 999.4 | | | met |
-| vref_0v6_typical | 594 to 606 mV | 599.6 | | | met |
+| vref_0v6_typical | 594 to 606 mV | 599.7 | | | met |
 | vref_1v0_corners | 970 to 1030 mV | 999.4 | 996.2 | 995.3 | met |
-| vref_0v6_corners | 582 to 618 mV | 599.6 | 597.7 | 597.2 | met |
-| drift_1v0 | at most 30 ppm/C | 16.2 | 14.0 | 18.7 | met |
-| drift_0v6 | at most 30 ppm/C | 16.2 | 14.0 | 18.7 | met |
-| drift_1v0_typical_stretch | at most 12 ppm/C | 16.2 | | | missed (stretch) |
-| drift_0v6_typical_stretch | at most 12 ppm/C | 16.2 | | | missed (stretch) |
-| sigma_1v0 | at most 15 mV | 3.04 (30 samples) | | | met |
-| trimmed_1v0 | -2.5 to 2.5 mV | -1.65 to 1.69 (30 samples) | | | met |
-| trimmed_0v6 | -2.5 to 2.5 mV | -1.01 to 1.12 (30 samples) | | | met |
-| supply_current | at most 18 uA | 11.26 | | | met |
-| psrr_1khz | at least 45 dB | 58.3 / 62.7 | 49.9 / 54.4 | 59.1 / 63.3 | met |
-| phase_margin | at least 50 deg | 65.5 / 65.4 | 72.3 / 72.0 | 57.9 / 57.9 | met |
-| startup (10 us ramp; 1 ms ramp settles before its end) | at most 200 us | 86.0 | 152.1 | 70.7 | met |
-| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.34 / 1.40 | 2.26 / 1.35 | 2.52 / 1.48 | missed (stretch) |
-| model_agreement | at most 1.5 mV | | | | pending, not built |
+| vref_0v6_corners | 582 to 618 mV | 599.7 | 597.7 | 597.2 | met |
+| drift_1v0 | at most 30 ppm/C | 16.1 | 14.2 | 18.7 | met |
+| drift_0v6 | at most 30 ppm/C | 16.1 | 14.2 | 18.7 | met |
+| drift_1v0_typical_stretch | at most 12 ppm/C | 16.1 | | | missed (stretch) |
+| drift_0v6_typical_stretch | at most 12 ppm/C | 16.1 | | | missed (stretch) |
+| sigma_1v0 | at most 15 mV | 2.53 (30 samples) | | | met |
+| trimmed_1v0 | -2.5 to 2.5 mV | -1.63 to 1.72 (30 samples) | | | met |
+| trimmed_0v6 | -2.5 to 2.5 mV | -0.97 to 1.08 (30 samples) | | | met |
+| supply_current | at most 18 uA | 11.25 | | | met |
+| psrr_1khz | at least 45 dB | 58.0 / 62.5 | 49.6 / 54.0 | 58.8 / 63.2 | met |
+| phase_margin | at least 50 deg | 65.3 / 65.2 | 72.0 / 72.0 | 57.8 / 57.8 | met |
+| startup (10 us ramp; 1 ms ramp settles before its end) | at most 200 us | 92.9 / 88.0 | 158.9 / 154.5 | 69.8 / 70.4 | met |
+| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.33 / 1.41 | 2.25 / 1.35 | 2.46 / 1.50 | missed (stretch) |
+| model_agreement | at most 1.5 mV | 0.053 | 0.044 | 0.070 | met |
 
 The drawn core on its own (`signoff/bandgap_core.toml`, kind analog) has zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, matches its schematic in LVS, and gives vref_1v0_extracted of
-999.4 mV at tt, 996.2 mV at ss_cold and 995.3 mV at ff_hot (970 to 1030 mV), SIGNOFF PASS.
+999.4 mV at tt, 996.2 mV at ss_cold and 995.3 mV at ff_hot (970 to 1030 mV), SIGNOFF PASS. The
+crossings configuration (`signoff/bandgap_crossings.toml`) is SIGNOFF PASS, and the models
+configuration SIGNOFF OPEN with the one row below.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 96.6 us worst | met |
-| psrr_1khz_code31 (all trim switches on, both ranges) | at least 45 dB | 46.1 / 50.6 at ss_cold, 51.9 / 56.2 at tt, 52.5 / 56.9 at ff_hot | met |
-| phase_margin_mismatch (30 samples at tt, both ranges) | at least 50 deg | 64.3 worst | met |
-| phase_margin_strips (loop bench on the core with the generic strips' capacitance) | at least 50 deg | 74.4 / 72.0 at tt, 72.6 / 75.2 at ss_cold, 70.9 / 68.7 at ff_hot | met |
-| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 11.3 to 41.7, 4 samples over | pending |
-| drift_1v0_crossed, drift_0v6_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 16.4 and 15.0 | met |
-| psrr_1khz_low_supply (ff, res low, 1.62 V, 125 C) | at least 45 dB | 43.5 / 48.0 | pending |
-| trim_step (largest step between adjacent codes, 27 C, 1.000 V range) | at most 5.0 mV | 4.03 at tt, 4.01 at ss_cold, 4.03 at ff_hot | met |
-| trim_monotonic (smallest step between adjacent codes) | at least 0.5 mV | 2.66 at tt, 2.64 at ss_cold, 2.67 at ff_hot | met |
+| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 97.6 us worst | met |
+| psrr_1khz_code31 (all trim switches on, both ranges) | at least 45 dB | 51.8 / 56.2 at tt, 46.3 / 50.7 at ss_cold, 52.3 / 56.8 at ff_hot | met |
+| phase_margin_mismatch (30 samples at tt, both ranges) | at least 50 deg | 64.5 worst | met |
+| phase_margin_strips (loop bench on the core with the generic strips' capacitance) | at least 50 deg | 72.2 / 72.1 at tt, 72.3 / 72.3 at ss_cold, 68.9 / 68.3 at ff_hot | met |
+| trim_step (largest step between adjacent codes, 27 C, 1.000 V range) | at most 5.0 mV | 4.03 at tt, 4.02 at ss_cold, 4.03 at ff_hot | met |
+| trim_monotonic (smallest step between adjacent codes) | at least 0.5 mV | 2.67 at tt, 2.65 at ss_cold, 2.67 at ff_hot | met |
+| drift_1v0_crossed, drift_0v6_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 16.9 and 15.0 | met |
+| psrr_1khz_low_supply (ff, res low, 1.62 V, 125 C) | at least 45 dB | 52.0 / 56.4 | met |
+| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 10.6 to 35.8, 2 samples over | out of reach, pending |
 
-The two trim rows are newer than the sign-off run. Their figures come from a run of the trim_curve
-bench at the three corners without samples, on the same circuit, which takes about 75 s a corner on
-one thread.
+The mismatch row is open, and is recorded as out of reach after three attempts (first circuit,
+redrawn core, matched amplifier) whose notes it names. A flat error of the untrimmed output turns into
+slope under the one-point PTAT trim, and the CTAT-shaped mismatch of R1's halves does so twice over.
+The model below splits the spread into these parts, `doc/core.rst` gives the trade against the
+process combinations, and `doc/sensitivity.rst` the contributors. `signoff/pending`, which `make
+check` prints, lists it with the one 'tool:' item (signoff does not take the project's strip
+capacitance netlist as the core's extraction, and phase_margin_strips stands in).
 
-Every open item, and the parts not built yet (the model and the second circuit fault),
-are listed with their reasons in `signoff/pending`, which `make check` prints. The mismatch row is
-open because a flat error of the untrimmed output turns into slope under the one-point PTAT trim, and
-the CTAT-shaped mismatch of R1's halves does so twice over; `doc/core.rst` gives the trade against the
-process combinations and `doc/sensitivity.rst` the contributors.
+### Model
+
+The model bench runs at every corner in the same sign-off run. Its predictions stand beside the
+transistors' figures of that run below, as `make model-table` prints them. The untrimmed output is
+compared at -40, 27 and 125 C on both ranges inside the bench (the row model_agreement). The spread,
+its split and the drift under mismatch are predicted from the kit's mismatch coefficients at tt.
+
+| Quantity | Corner | Model | Transistors |
+|---|---|---|---|
+| dV_BE above V_T ln 8 at 27 C (mV) | tt / ss_cold / ff_hot | 0.64 / 0.67 / 0.62 | |
+| Amplifier offset at the taps (uV) | tt / ss_cold / ff_hot | 117 / 86 / 206 | |
+| Trim step at the default code, 27 C (mV) | tt / ss_cold / ff_hot | 3.31 / 3.28 / 3.32 | 3.28 / 3.25 / 3.29 (trim_curve) |
+| Trim code | tt / ss_cold / ff_hot | 16 / 17 / 17 | 16 / 17 / 17 (drift bench) |
+| Drift after trim, both ranges (ppm/C) | tt / ss_cold / ff_hot | 16.0 / 14.3 / 19.0 | 16.1 / 14.2 / 18.7 |
+| Noise at 1 kHz, 1.000 V range (uV/rtHz) | tt / ss_cold / ff_hot | 2.37 / 2.29 / 2.50 | 2.33 / 2.25 / 2.46 |
+| Noise at 1 kHz, 0.600 V range (uV/rtHz) | tt / ss_cold / ff_hot | 1.42 / 1.37 / 1.50 | 1.41 / 1.35 / 1.50 |
+| Spread before trim, sigma (mV) | tt | 3.01 | 2.53 (30 samples) |
+| Flat, CTAT-shaped and PTAT-shaped parts, sigma (mV) | tt | 2.41, 1.23, 0.39 | |
+| Slope after trim that each part leaves, sigma (ppm/C) | tt | 8.0, 7.5, 0 | |
+| Drift after trim under mismatch, mean (ppm/C) | tt | 17.8 (4000 draws) | 17.5 (30 samples) |
+| Parts above 30 ppm/C after trim | tt | 3.4 % | 2 of 30 |
+
+The noise is an estimate from `.noise` of the blocks (amplifier, mirror legs, pnps) and the strips'
+thermal noise through the loop's DC gains. `doc/model.rst` gives the equations and what the model
+leaves out.
 
 The datasheet's curves in `doc/` (drift, trim, psrr, loop, startup, noise and layout) are drawn by
-`tools/plot_datasheet.py` from the curves that the benches write into their run folders, and by
-`tools/plot_layout.py` from the core's GDS. The present ones come from a run at the three corners
-without mismatch samples, on the same circuit as the sign-off run.
+`tools/plot_datasheet.py` from the curves that the benches write into their run folders of the same
+sign-off run, and by `tools/plot_layout.py` from the core's GDS.
 
 ## Building and checking
 
@@ -146,12 +171,13 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make plots` | draws the datasheet's curves from the last sign-off run (`PLOT_RUN=FOLDER` for another out folder) and the layout picture |
 | `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. On eight cores, shared
-with another sign-off run, `signoff run` took 21 minutes for `signoff/bandgap.toml`, most of it the
-drift bench on the 30 mismatch samples, 2.5 minutes for `signoff/bandgap_crossings.toml` and 35 s for
-`signoff/bandgap_core.toml`. On two cores (`-j 2`) `signoff/bandgap.toml` took 51 minutes. `make
-layout` takes about 6 s, of which Magic draws for 1 s and the extraction takes 5 s. The whole of
-`.ci/run` on a clean clone took 20.5 minutes on eight cores.
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. On a clean clone on eight
+cores the whole of `.ci/run` took 21.6 minutes: `signoff run` took 18.5 minutes for
+`signoff/bandgap.toml` (most of it the drift bench on the 30 mismatch samples), 2.5 minutes for
+`signoff/bandgap_crossings.toml` and about 30 s for `signoff/bandgap_core.toml`. The run used 140
+CPU-minutes, so a two-core machine needs about 70 minutes; that was not measured on this version (an
+earlier one, without the trim_curve and model benches, took 51 minutes for `signoff/bandgap.toml` at
+`-j 2`). `make layout` takes about 6 s, of which Magic draws for 1 s and the extraction takes 5 s.
 
 ## Layout
 
@@ -159,8 +185,8 @@ The core is drawn by `layout/bandgap_core.tcl`, a Magic script that places the k
 generators (the resistor and MOS PCells and the fixed pnp cell) by coordinates computed in loops, and
 wires them with no router. It takes every size from `build/layout/core_sizes.tcl`, which
 `tools/layout_sizes.py` reads from the core's netlisted schematic (`build/xschem/bandgap_core.spice`),
-so a change of a strip length or count in the schematic reaches the layout with the next `make`. `doc/layout.png` shows the
-result.
+so a change of a strip length or count in the schematic reaches the layout with the next `make`. The
+core measures 1,296 x 1,257 um (1.63 mm2), and `doc/layout.png` shows it.
 
 | Block | Place | Matching |
 |---|---|---|
