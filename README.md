@@ -172,10 +172,10 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`. On a clean clone on eight
-cores the whole of `.ci/run` took 21.6 minutes: `signoff run` took 18.5 minutes for
-`signoff/bandgap.toml` (most of it the drift bench on the 30 mismatch samples), 2.5 minutes for
-`signoff/bandgap_crossings.toml` and about 30 s for `signoff/bandgap_core.toml`. The run used 140
-CPU-minutes, so a two-core machine needs about 70 minutes; that was not measured on this version (an
+cores the whole of `.ci/run` took 18.7 minutes: `signoff run` took 16 minutes for
+`signoff/bandgap.toml` (most of it the drift bench on the 30 mismatch samples), 2.1 minutes for
+`signoff/bandgap_crossings.toml` and about 30 s for `signoff/bandgap_core.toml`. The run used 123
+CPU-minutes, so a two-core machine needs about an hour; that was not measured on this version (an
 earlier one, without the trim_curve and model benches, took 51 minutes for `signoff/bandgap.toml` at
 `-j 2`). `make layout` takes about 6 s, of which Magic draws for 1 s and the extraction takes 5 s.
 
