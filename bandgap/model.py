@@ -57,17 +57,15 @@ def read_rows(path, types):
 
 # Resistor networks
 
-def drive(strips, plus, minus, probe=None):
-    """Return (resistance, probe voltage share) of strips driven plus to minus.
+def node_voltages(strips, plus, minus):
+    """Return the voltage of every node of strips driven 1 V at plus, 0 V at minus.
 
     strips holds (node, node, ohms). Every other node floats.
     """
     inner = sorted({node for a, b, _ in strips for node in (a, b)} - {plus, minus})
     index = {node: position for position, node in enumerate(inner)}
-    size = len(inner)
-    conductance = np.zeros((size, size))
-    source = np.zeros(size)
-    current_out = 0.0
+    conductance = np.zeros((len(inner), len(inner)))
+    source = np.zeros(len(inner))
     for a, b, ohms in strips:
         g = 1.0 / ohms
         for node, other in ((a, b), (b, a)):
@@ -77,17 +75,22 @@ def drive(strips, plus, minus, probe=None):
                     conductance[index[node], index[other]] -= g
                 elif other == plus:
                     source[index[node]] += g
-    voltages = np.linalg.solve(conductance, source) if size else np.zeros(0)
+    solved = np.linalg.solve(conductance, source) if inner else np.zeros(0)
+    voltages = {node: solved[position] for node, position in index.items()}
+    voltages.update({plus: 1.0, minus: 0.0})
+    return voltages
 
-    def voltage(node):
-        return 1.0 if node == plus else 0.0 if node == minus else voltages[index[node]]
 
+def drive(strips, plus, minus, probe=None):
+    """Return (resistance, probe voltage share) of strips driven plus to minus."""
+    voltage = node_voltages(strips, plus, minus)
+    current_out = 0.0
     for a, b, ohms in strips:
         if a == plus:
-            current_out += (1.0 - voltage(b)) / ohms
+            current_out += (1.0 - voltage[b]) / ohms
         elif b == plus:
-            current_out += (1.0 - voltage(a)) / ohms
-    share = voltage(probe) if probe is not None else None
+            current_out += (1.0 - voltage[a]) / ohms
+    share = voltage[probe] if probe is not None else None
     return 1.0 / current_out, share
 
 
@@ -184,7 +187,6 @@ class Corner:
         if amplifier:
             rows = np.array(read_rows(folder / 'block_amp.txt', [float] * 3))
             self.offset_spline = CubicSpline(rows[:, 0], rows[:, 1])
-            self.amplifier_gain = dict(zip(rows[:, 0], rows[:, 2]))
 
         self.network_cache = {}
 
@@ -239,7 +241,7 @@ class Corner:
         values = np.array(values)
         if temperatures.size == 1:
             return tuple(values[0])
-        return tuple(float(CubicSpline(temperatures, values[:, column])(temperature)) for column in range(3))
+        return tuple(float(value) for value in CubicSpline(temperatures, values)(temperature))
 
     def offset(self, temperature):
         return 0.0 if self.offset_spline is None else float(self.offset_spline(temperature))
@@ -357,25 +359,26 @@ def drift(corner, code):
 
 
 def sensitivities(corner, temperatures, code, step=1e-4):
-    """Return d VREF_1v0 / d term for every Errors field at each temperature."""
-    result = {}
-    base = np.array([solve(corner, t, code).vref_1v0 for t in temperatures])
-    for item in fields(Errors):
-        size = step * (1e-3 if item.name in ('offset', 'vbe_q1', 'vbe_q2') else 1.0)
-        moved = np.array([solve(corner, t, code, replace(Errors(), **{item.name: size})).vref_1v0
-                          for t in temperatures])
-        result[item.name] = (moved - base) / size
-    return result
+    """Return d VREF / d term for every Errors field at each temperature, for both ranges.
 
+    Each entry is an array of one row a temperature and one column a range
+    (1.000 V, then 0.600 V).
+    """
+    def outputs(errors):
+        points = [solve(corner, t, code, errors) for t in temperatures]
+        return np.array([[p.vref_1v0, p.vref_0v6] for p in points])
 
-def sensitivities_0v6(corner, temperature, code, step=1e-4):
-    base = solve(corner, temperature, code).vref_0v6
+    base = outputs(Errors())
     result = {}
     for item in fields(Errors):
         size = step * (1e-3 if item.name in ('offset', 'vbe_q1', 'vbe_q2') else 1.0)
-        moved = solve(corner, temperature, code, replace(Errors(), **{item.name: size})).vref_0v6
-        result[item.name] = (moved - base) / size
+        result[item.name] = (outputs(replace(Errors(), **{item.name: size})) - base) / size
     return result
+
+
+def effect(gains, errors, output=0):
+    """Return the change of one range's output that errors make, through gains."""
+    return sum(gains[item.name][:, output] * getattr(errors, item.name) for item in fields(Errors))
 
 
 def strip_terms(corner, temperature, changes, code):
@@ -422,7 +425,7 @@ def split_spread(corner, sources, code, temperatures=(-40.0, 27.0, 125.0)):
     slopes = np.zeros(3)
     total = 0.0
     for errors in sources.values():
-        change = sum(gains[item.name] * getattr(errors, item.name) for item in fields(Errors))
+        change = effect(gains, errors)
         total += change[trim_index] ** 2
         amounts = np.linalg.solve(basis, change)
         for part in range(3):
@@ -442,11 +445,8 @@ def noise_density(corner, temperature, code, densities):
     Uncorrelated sources add in power, through the loop's DC gains.
     """
     gains = sensitivities(corner, [temperature], code)
-    gains_0v6 = sensitivities_0v6(corner, temperature, code)
-    power_1v0 = power_0v6 = 0.0
-    for errors in densities.values():
-        power_1v0 += sum(gains[item.name][0] * getattr(errors, item.name) for item in fields(Errors)) ** 2
-        power_0v6 += sum(gains_0v6[item.name] * getattr(errors, item.name) for item in fields(Errors)) ** 2
+    power_1v0 = sum(effect(gains, errors, 0)[0] ** 2 for errors in densities.values())
+    power_0v6 = sum(effect(gains, errors, 1)[0] ** 2 for errors in densities.values())
     return math.sqrt(power_1v0), math.sqrt(power_0v6)
 
 
@@ -467,25 +467,8 @@ def strip_noise(corner, point, temperature):
 
 def strip_shares(strips, plus, minus):
     """Return the voltage across each strip with plus at 1 V and minus at 0 V."""
-    inner = sorted({node for a, b, _ in strips for node in (a, b)} - {plus, minus})
-    index = {node: position for position, node in enumerate(inner)}
-    conductance = np.zeros((len(inner), len(inner)))
-    source = np.zeros(len(inner))
-    for a, b, ohms in strips:
-        g = 1.0 / ohms
-        for node, other in ((a, b), (b, a)):
-            if node in index:
-                conductance[index[node], index[node]] += g
-                if other in index:
-                    conductance[index[node], index[other]] -= g
-                elif other == plus:
-                    source[index[node]] += g
-    voltages = np.linalg.solve(conductance, source) if inner else np.zeros(0)
-
-    def voltage(node):
-        return 1.0 if node == plus else 0.0 if node == minus else voltages[index[node]]
-
-    return [voltage(a) - voltage(b) for a, b, _ in strips]
+    voltage = node_voltages(strips, plus, minus)
+    return [voltage[a] - voltage[b] for a, b, _ in strips]
 
 
 def mismatch_drift(corner, sources, code, draws=4000, seed=1):
@@ -497,8 +480,7 @@ def mismatch_drift(corner, sources, code, draws=4000, seed=1):
     """
     temperatures = corner.temperatures
     gains = sensitivities(corner, temperatures, code)
-    curves = np.array([sum(gains[item.name] * getattr(errors, item.name) for item in fields(Errors))
-                       for errors in sources.values()])
+    curves = np.array([effect(gains, errors) for errors in sources.values()])
     trim_index = int(np.argmin(abs(temperatures - TRIM_TEMPERATURE)))
 
     # Output at the default code and one code up, over temperature

@@ -70,6 +70,9 @@ def test_ideal_core_has_no_drift_at_the_zero_slope_ratio(tmp_path):
     assert point.vref_0v6 == pytest.approx(0.6 * point.vref_1v0, rel=1e-9)
     assert point.current_q1 == pytest.approx(model.thermal_voltage(27) * math.log(8) / point.r0, rel=1e-6)
 
+    # The loop's equations reduce to the plan's first-order form here
+    assert model.first_order_vref(point, corner) == pytest.approx(point.vref_1v0, rel=1e-9)
+
 
 def test_ratio_off_by_two_or_a_sign_gives_drift(tmp_path):
     print('solving an ideal core at twice and at minus the zero-slope ratio')
