@@ -73,6 +73,12 @@ def parse_points(output, expected):
     return points
 
 
+def start_up(header, netlist, folder, name, range_select, code, temperatures):
+    """Start the whole reference up at each temperature and return (temperature, vref) pairs."""
+    text = deck(header, netlist, range_select, code, startup_points(temperatures))
+    return parse_points(run(text, folder, name), temperatures)
+
+
 def run(text, folder, name):
     """Run one deck in folder and return its output; raise on any failure."""
     folder = Path(folder)

@@ -20,10 +20,8 @@ FAILING_PPM = 1e6
 
 def sweep(header, netlist, folder, range_select, code):
     """Return the temperatures and vref of one range, each point from its own start-up."""
-    control = ngspice.startup_points(TEMPERATURES)
-    text = ngspice.deck(header, netlist, range_select, code, control)
-    output = ngspice.run(text, folder, f'sweep_range{range_select}')
-    points = np.array(ngspice.parse_points(output, TEMPERATURES))
+    points = np.array(ngspice.start_up(header, netlist, folder, f'sweep_range{range_select}',
+                                       range_select, code, TEMPERATURES))
     np.savetxt(folder / f'sweep_range{range_select}.txt', points, fmt='%.6g',
                header='temperature_c vref_v')
     return points[:, 0], points[:, 1]

@@ -532,10 +532,8 @@ def transistor_points(header, netlist, folder):
     """Start the whole reference up at each check temperature, both ranges."""
     points = {}
     for range_select in (0, 1):
-        control = ngspice.startup_points(CHECK_TEMPERATURES)
-        text = ngspice.deck(header, netlist, range_select, DEFAULT_CODE, control)
-        output = ngspice.run(text, folder, f'transistors_range{range_select}')
-        values = ngspice.parse_points(output, CHECK_TEMPERATURES)
+        values = ngspice.start_up(header, netlist, folder, f'transistors_range{range_select}',
+                                  range_select, DEFAULT_CODE, CHECK_TEMPERATURES)
         for (temperature, vref), (_, following) in zip(values, values[1:]):
             if vref == following:
                 raise ngspice.SimulationError(f'range {range_select}: vref repeats {vref} V after {temperature} C')

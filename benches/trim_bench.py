@@ -16,10 +16,8 @@ TRIM_TEMPERATURE = 27
 
 def measure_at(header, netlist, folder, range_select, code):
     """Start the reference up at 27 C and return vref in volts."""
-    control = ngspice.startup_points([TRIM_TEMPERATURE])
-    text = ngspice.deck(header, netlist, range_select, code, control)
-    output = ngspice.run(text, folder, f'range{range_select}_code{code}')
-    (_, vref), = ngspice.parse_points(output, [TRIM_TEMPERATURE])
+    (_, vref), = ngspice.start_up(header, netlist, folder, f'range{range_select}_code{code}',
+                                  range_select, code, [TRIM_TEMPERATURE])
     print(f'trim: range {range_select} code {code:2d} vref {vref * 1000:.3f} mV', file=sys.stderr)
     return vref
 
