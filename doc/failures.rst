@@ -277,7 +277,8 @@ Noise of the pnps from shot noise alone
 ---------------------------------------
 
 The model first took the pnps' V_BE noise as collector shot noise, 15 nV/rtHz at Q1's current, and
-read 1.87 uV/rtHz at tt against the noise bench's 2.33. A .noise run of the pnp block at the loop's
+read 1.87 uV/rtHz at tt against the noise bench's 2.33 (model bench and noise bench at tt, extracted
+core). A .noise run of the pnp block at the loop's
 currents gives 126 nV/rtHz for Q1 at 1 kHz, mostly the base current's flicker noise. With that block
 run the model reads 2.37 uV/rtHz.
 
@@ -294,6 +295,7 @@ failed step at the three corners.
 Mirror sweep shorter than the loop's range
 ------------------------------------------
 
-At ff_hot the mirror's legs still carried 1.4 uA at the top of the first gate sweep (vdd - 0.5 V), so
+At ff_hot the mirror's legs still carried 1.4 uA at the top of the first gate sweep (vdd - 0.5 V, the
+model bench's mirror block on the extracted core), so
 the loop's solution fell outside the table and the search had no sign change. The sweep now starts
 at vdd - 0.15 V, and the model brackets leg A's current by the mirror table's range.

@@ -9,7 +9,9 @@ Run
    The drift bench on the 30 mismatch samples at tt.
 
 Figure
-   93.7 ppm/C worst, 17 of 30 samples above 30 ppm/C.
+   93.7 ppm/C worst, 17 of 30 samples above 30 ppm/C, as the pending list recorded it; the netlist of
+   that run is not recorded. The sign-off run on the extracted core of this circuit gave 73.7 ppm/C
+   worst, 12 of 30 samples above.
 
 Why it missed
    The samples drifted as far as in the first circuit, so the core's own matching was not what
