@@ -30,6 +30,36 @@ def signoff_paths():
         raise SimulationError(f'{missing.args[0]} is not set; run this bench through signoff') from None
 
 
+def pin_parameters():
+    """Return the numeric .param values of the pin block, which holds the vref window."""
+    values = {}
+    for line in (ROOT / 'benches/pins.inc').read_text().splitlines():
+        if line.lower().startswith('.param'):
+            for name, value in re.findall(r'(\w+)=([-+0-9.eE]+)(?=\s|$)', line):
+                values[name] = float(value)
+    for name in ('default_code', 'window_corner', 'window_code', 'window_sample'):
+        if name not in values:
+            raise SimulationError(f'benches/pins.inc has no .param {name}')
+    return values
+
+
+def vref_window(range_select, code, mismatch):
+    """Return the (low, high) vref bounds in volts that the decks take from the pin block."""
+    values = pin_parameters()
+    target = 1.0 - 0.4 * range_select
+    window = values['window_corner']
+    if abs(code - values['default_code']) > 0.5:
+        window += values['window_code']
+    if mismatch:
+        window += values['window_sample']
+    return target * (1 - window), target * (1 + window)
+
+
+def mismatch_sample():
+    """Return True when signoff runs this bench on a mismatch sample."""
+    return os.environ.get('SIGNOFF_SAMPLE', '0') not in ('', '0')
+
+
 def deck(header, netlist, range_select, code, control):
     """Return a deck around the top level with the host chip's pin drivers."""
     return f"""* {Path(__file__).stem} run

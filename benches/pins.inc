@@ -23,9 +23,14 @@ cload vref 0 10p
 
 * Allow vref the corner window, widened by the trim range away from the
 * default code and by five sigma of the 15 mV mismatch limit on a mismatch
-* sample. Every deck checks vref against it where it takes its figure.
+* sample. Every bench checks vref against it where it takes its figure, the
+* command benches through bandgap/ngspice.py. The bounds are fractions of the
+* target, because the 0.600 V range is a fixed tap of the 1.000 V range and
+* the trim scales both alike, so at another code the 0.600 V range may move
+* by 36 mV where the 1.000 V range moves by 60 mV.
+.param window_corner=0.03 window_code=0.06 window_sample=0.075
 .param vref_target={1 - 0.4*range_select}
-.param vref_window={0.03 + (abs(code - default_code) > 0.5 ? 0.06 : 0) + (MC_MM_SWITCH > 0.5 ? 0.075 : 0)}
+.param vref_window={window_corner + (abs(code - default_code) > 0.5 ? window_code : 0) + (MC_MM_SWITCH > 0.5 ? window_sample : 0)}
 vtarget target 0 dc {vref_target}
 rtarget target 0 1meg
 vwindow window 0 dc {vref_window}

@@ -17,7 +17,7 @@ PORTS = {
     'bandgap_trim': 'vss s0 s1 s2 s3 s4 s5 trim0 trim1 trim2 trim3 trim4',
     'bandgap_range': 'vdd vss range in_1v0 in_0v6 vref',
 }
-DEVICES = {'bandgap_core': 409, 'bandgap_amp': 64, 'bandgap_startup': 25, 'bandgap_trim': 5, 'bandgap_range': 6}
+DEVICES = {'bandgap_core': 572, 'bandgap_amp': 64, 'bandgap_startup': 25, 'bandgap_trim': 5, 'bandgap_range': 6}
 
 
 @pytest.fixture(scope='module')

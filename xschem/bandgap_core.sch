@@ -60,20 +60,25 @@ T {Generic share 0.25: 1.46 x 883.2 um (30.3 kohm a
 strip), forty in series. At this share 1.46 um nulls
 the poly CD term. Each half matches to about 0.017 %
 sigma, inside 0.02 %.} 1970 720 0 0 0.2 0.2 {layer=8}
-T {R0: eight unit strips of 5.73 x 112.4 um (6.43 kohm)
-in series. Trim segment k is 16 / 2^k unit strips in
-parallel, 2^k LSB of 402 ohm. R0, the trim and the
-string use one strip, so the PTAT and CTAT gains are
-ratios of neighbours.} 1450 880 0 0 0.2 0.2 {layer=8}
-T {Q2: eight units around Q1, each its own instance for
-mismatch.} 1450 1110 0 0 0.2 0.2 {layer=8}
-T {Q1: one unit, the centre of
-the 5 x 5 array.} 150 1150 0 0 0.2 0.2 {layer=8}
-T {RS: 75 unit strips set 1.000 V at the
-leg current. out_0v6 is 45 units above
+T {R0: nine unit strips of 5.73 x 88.04 um (5.05 kohm)
+in series, then R0F, seven in parallel, which sets
+1.000 V at code 16 in finer steps than a strip. Trim
+segment k is 16 / 2^k unit strips in parallel, 2^k
+LSB of 316 ohm. R0, the trim and the string use one
+strip, so the PTAT and CTAT gains are ratios of
+neighbours.} 1450 880 0 0 0.2 0.2 {layer=8}
+T {Q2: 128 units, each its own instance. The kit draws
+one Is and xti number a unit, which turns V_BE about
+30 C, so the slope spread falls with the count: pairs
+alone give 8.4 ppm/C sigma at 1:8 and 2.6 at 16:128.} 1450 1110 0 0 0.2 0.2 {layer=8}
+T {Q1: 16 units in common
+centroid with Q2 and a ring
+of dummies.} 150 1150 0 0 0.2 0.2 {layer=8}
+T {RS: 95 unit strips set 1.000 V at the
+leg current. out_0v6 is 57 units above
 vss. 5.73 um is the widest fixed width,
 so R_out carries the least poly CD
-shift.} 2610 720 0 0 0.2 0.2 {layer=8}
+shift. 88.04 um sets the CTAT gain.} 2610 720 0 0 0.2 0.2 {layer=8}
 N -400 -520 4350 -520 {lab=vdd}
 N -400 -220 -300 -220 {lab=gate}
 N 0 -520 0 -480 {lab=vdd}
@@ -178,8 +183,8 @@ N 640 570 660 570 {lab=vss}
 N 920 500 920 540 {lab=tap_a,r1abg[1:39] bus=true}
 N 920 600 920 640 {lab=r1abg[1:39],vss bus=true}
 N 1300 -70 1300 80 {lab=b}
-N 1300 130 1300 170 {lab=b,r0[1:7] bus=true}
-N 1300 230 1300 270 {lab=r0[1:7],s0 bus=true}
+N 1300 130 1300 170 {lab=b,r0[1:8] bus=true}
+N 1300 230 1300 270 {lab=r0[1:8],r0f bus=true}
 N 1280 200 1300 200 {lab=vss}
 N 1180 320 1300 320 {lab=s0}
 N 1300 320 1300 360 {lab=s0}
@@ -229,11 +234,11 @@ N 2270 500 2270 540 {lab=tap_b,r1bbg[1:39] bus=true}
 N 2270 600 2270 640 {lab=r1bbg[1:39],vss bus=true}
 N 2650 -70 2650 80 {lab=out_1v0}
 N 2650 80 2770 80 {lab=out_1v0}
-N 2650 180 2650 220 {lab=out_1v0,o[74:46] bus=true}
-N 2650 280 2650 320 {lab=o[74:46],out_0v6 bus=true}
+N 2650 180 2650 220 {lab=out_1v0,o[94:58] bus=true}
+N 2650 280 2650 320 {lab=o[94:58],out_0v6 bus=true}
 N 2610 250 2630 250 {lab=vss}
-N 2650 500 2650 540 {lab=out_0v6,o[44:1] bus=true}
-N 2650 600 2650 640 {lab=o[44:1],vss bus=true}
+N 2650 500 2650 540 {lab=out_0v6,o[56:1] bus=true}
+N 2650 600 2650 640 {lab=o[56:1],vss bus=true}
 N 2610 570 2630 570 {lab=vss}
 C {iopin.sym} -400 -520 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -400 -440 0 1 {name=p2 lab=vss}
@@ -538,7 +543,7 @@ C {lab_pin.sym} 4230 -100 0 0 {name=l49 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 4290 60 0 0 {name=l50 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 4350 110 3 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4450 60 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} -20 1180 0 0 {name=Q1
+C {sky130_fd_pr/pnp_05v5.sym} -20 1180 0 0 {name=Q1[15:0]
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X}
@@ -615,52 +620,61 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 920 500 0 1 {name=l76 sig_type=std_logic lab=tap_a,r1abg[1:39]}
 C {lab_pin.sym} 920 640 0 1 {name=l77 sig_type=std_logic lab=r1abg[1:39],vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=R0[1:8]
+C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=R0[1:9]
 W=5.73
-L=112.4
+L=88.04
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1300 130 0 1 {name=l78 sig_type=std_logic lab=b,r0[1:7]}
-C {lab_pin.sym} 1300 270 0 1 {name=l79 sig_type=std_logic lab=r0[1:7],s0}
+C {lab_pin.sym} 1300 130 0 1 {name=l78 sig_type=std_logic lab=b,r0[1:8]}
+C {lab_pin.sym} 1300 270 0 1 {name=l79 sig_type=std_logic lab=r0[1:8],r0f}
 C {lab_pin.sym} 1300 200 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 80 0 0 {name=l81 sig_type=std_logic lab=b}
+C {sky130_fd_pr/res_high_po.sym} 1150 200 0 0 {name=R0F[1:7]
+W=5.73
+L=88.04
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1150 170 0 1 {name=l200 sig_type=std_logic lab=r0f}
+C {lab_pin.sym} 1150 230 0 1 {name=l201 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 1130 200 0 0 {name=l202 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 390 0 0 {name=RT0[1:16]
 W=5.73
-L=112.4
+L=88.04
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1300 390 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 530 0 0 {name=RT1[1:8]
 W=5.73
-L=112.4
+L=88.04
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1300 530 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 670 0 0 {name=RT2[1:4]
 W=5.73
-L=112.4
+L=88.04
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1300 670 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 810 0 0 {name=RT3[1:2]
 W=5.73
-L=112.4
+L=88.04
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1300 810 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 950 0 0 {name=RT4
 W=5.73
-L=112.4
+L=88.04
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1300 950 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1280 1130 0 0 {name=Q2[7:0]
+C {sky130_fd_pr/pnp_05v5.sym} 1280 1130 0 0 {name=Q2[127:0]
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X}
@@ -736,21 +750,21 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2270 500 0 1 {name=l109 sig_type=std_logic lab=tap_b,r1bbg[1:39]}
 C {lab_pin.sym} 2270 640 0 1 {name=l110 sig_type=std_logic lab=r1bbg[1:39],vss}
-C {sky130_fd_pr/res_high_po.sym} 2650 250 0 0 {name=RS[75:46]
+C {sky130_fd_pr/res_high_po.sym} 2650 250 0 0 {name=RS[95:58]
 W=5.73
-L=112.4
+L=88.04
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2650 180 0 1 {name=l111 sig_type=std_logic lab=out_1v0,o[74:46]}
-C {lab_pin.sym} 2650 320 0 1 {name=l112 sig_type=std_logic lab=o[74:46],out_0v6}
+C {lab_pin.sym} 2650 180 0 1 {name=l111 sig_type=std_logic lab=out_1v0,o[94:58]}
+C {lab_pin.sym} 2650 320 0 1 {name=l112 sig_type=std_logic lab=o[94:58],out_0v6}
 C {lab_pin.sym} 2610 250 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2650 570 0 0 {name=RS[45:1]
+C {sky130_fd_pr/res_high_po.sym} 2650 570 0 0 {name=RS[57:1]
 W=5.73
-L=112.4
+L=88.04
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2650 500 0 1 {name=l114 sig_type=std_logic lab=out_0v6,o[44:1]}
-C {lab_pin.sym} 2650 640 0 1 {name=l115 sig_type=std_logic lab=o[44:1],vss}
+C {lab_pin.sym} 2650 500 0 1 {name=l114 sig_type=std_logic lab=out_0v6,o[56:1]}
+C {lab_pin.sym} 2650 640 0 1 {name=l115 sig_type=std_logic lab=o[56:1],vss}
 C {lab_pin.sym} 2610 570 0 0 {name=l116 sig_type=std_logic lab=vss}
