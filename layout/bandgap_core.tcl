@@ -284,13 +284,20 @@ set unit_pitch [expr {2 * [half_width $unit_key] + $strip_gap}]
 
 # unit strip block: R0, its trim segments and the output string
 
-set groups [list R0 $R0_STRIPS]
+set groups [list R0 $R0_STRIPS R0F $R0F_STRIPS]
 for {set bit 4} {$bit >= 0} {incr bit -1} {lappend groups RT$bit [expr {16 >> $bit}]}
 lappend groups RS $STRING_STRIPS
 set slots [concat D [spread $groups] D]
 
 set nets(D) [lrepeat 2 $dummy_nets]
-set nets(R0) [chain R0 $R0_STRIPS b s0 top]
+set nets(R0) [chain R0 $R0_STRIPS b r0f top]
+
+# Give R0F its r0f end on the side where R0 ends, so r0f has one track
+if {[lindex $nets(R0) end 2] eq "r0f"} {
+    set nets(R0F) [lrepeat $R0F_STRIPS {s0 s0 r0f r0f}]
+} else {
+    set nets(R0F) [lrepeat $R0F_STRIPS {r0f r0f s0 s0}]
+}
 for {set bit 0} {$bit < 5} {incr bit} {
     set plus s$bit
     set minus s[expr {$bit + 1}]
@@ -300,7 +307,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 set nets(RS) [chain RS $STRING_STRIPS out_1v0 vss top]
 set tap_node RS.[expr {$STRING_STRIPS - $STRING_TAP}]
 set nets(RS) [string map [list "$tap_node " "out_0v6 "] $nets(RS)]
-foreach group [concat D R0 RT0 RT1 RT2 RT3 RT4 RS] {set keys($group) $unit_key}
+foreach group [concat D R0 R0F RT0 RT1 RT2 RT3 RT4 RS] {set keys($group) $unit_key}
 
 set unit_x0 60.0
 set unit_strips [strips_in_order $slots keys nets $unit_x0 $unit_pitch]
@@ -329,27 +336,44 @@ set index 0
 foreach net {vss b out_1v0 s5} {riser $net [expr {$unit_x0 - 8.0 - $index * 2.0}]; incr index}
 draw_tracks
 
-# pnp array: Q1 in the centre, eight Q2 around it, a ring of dummies
+# pnp array: blocks of Q1 with eight Q2 around it, a ring of dummies
+
+# Each Q1 unit sits in the centre of a 3 x 3 block and the blocks form a
+# square, so Q1 and Q2 share the array's centre and every Q1 unit has the same
+# eight Q2 neighbours.
+set blocks [expr {int(round(sqrt($Q1_UNITS)))}]
+if {$blocks * $blocks != $Q1_UNITS} {
+    error "the pnp array takes a square number of Q1 units, not $Q1_UNITS"
+}
+set side [expr {3 * $blocks + 2}]
 
 # Step the kit's cell by its own array pitch, so neighbours share their
 # collector rings. Offsets from the cell's corner: emitter centre 3.35 um, base
 # ring 5.565 um, collector ring 6.32 um.
 set pnp_pitch 6.44
 set pnp_x0 [expr {$unit_x1 + 20.0}]
-set pnp_y0 [expr {$unit_top - 5 * $pnp_pitch - 2.0}]
-set pnp_x1 [expr {$pnp_x0 + 5 * $pnp_pitch}]
+set pnp_y0 [expr {$unit_top - $side * $pnp_pitch - 2.0}]
+set pnp_x1 [expr {$pnp_x0 + $side * $pnp_pitch}]
 set bar_x [expr {$pnp_x0 - 1.5}]
 new_block
-for {set row 0} {$row < 5} {incr row} {
+for {set row 0} {$row < $side} {incr row} {
     set y [expr {$pnp_y0 + $row * $pnp_pitch}]
-    for {set column 0} {$column < 5} {incr column} {
+    for {set column 0} {$column < $side} {incr column} {
         set x [expr {$pnp_x0 + $column * $pnp_pitch}]
-        set ring [expr {max(abs($row - 2), abs($column - 2))}]
+        if {min($row, $column, $side - 1 - $row, $side - 1 - $column) == 0} {
+            set device QD
+            set net vss
+        } elseif {($row - 1) % 3 == 1 && ($column - 1) % 3 == 1} {
+            set device Q1
+            set net a
+        } else {
+            set device Q2
+            set net s5
+        }
         getcell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 child 0 0 parent [snap5 $x]um [snap5 $y]um
-        identify [lindex {Q1 Q2 QD} $ring]_${row}_$column
+        identify ${device}_${row}_$column
 
         # Join the emitter to the line of its net over the row
-        set net [lindex {a s5 vss} $ring]
         set track_y(e$row:$net) [expr {$y + [dict get {vss 2.3 s5 3.35 a 4.4} $net]}]
         stack [expr {$x + 3.35}] $track_y(e$row:$net) 1 2
         endpoint e$row:$net [expr {$x + 3.35}]
@@ -362,7 +386,7 @@ for {set row 0} {$row < 5} {incr row} {
     }
     stack $bar_x $track_y(e$row:vss) 1 2
 }
-wire metal1 0.6 $bar_x [expr {$pnp_y0 + 2.3}] $bar_x [expr {$pnp_y0 + 4 * $pnp_pitch + 6.32}]
+wire metal1 0.6 $bar_x [expr {$pnp_y0 + 2.3}] $bar_x [expr {$pnp_y0 + ($side - 1) * $pnp_pitch + 6.32}]
 riser vss [expr {$pnp_x0 - 3.5}]
 riser s5 [expr {$pnp_x1 + 1.5}]
 riser a [expr {$pnp_x1 + 3.5}]

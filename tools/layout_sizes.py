@@ -55,11 +55,13 @@ def main():
         ('R1_GENERIC_W', one(devices, r'R1[AB][TB]G\[\d+\]', 'W')),
         ('R1_GENERIC_L', one(devices, r'R1[AB][TB]G\[\d+\]', 'L')),
         ('R1_GENERIC_STRIPS', count(devices, r'R1ATG\[\d+\]')),
-        ('UNIT_W', one(devices, r'(R0|RT\d|RS)(\[\d+\])?', 'W')),
-        ('UNIT_L', one(devices, r'(R0|RT\d|RS)(\[\d+\])?', 'L')),
+        ('UNIT_W', one(devices, r'(R0F?|RT\d|RS)(\[\d+\])?', 'W')),
+        ('UNIT_L', one(devices, r'(R0F?|RT\d|RS)(\[\d+\])?', 'L')),
         ('R0_STRIPS', count(devices, r'R0\[\d+\]')),
+        ('R0F_STRIPS', count(devices, r'R0F\[\d+\]')),
         ('STRING_STRIPS', count(devices, r'RS\[\d+\]')),
         ('STRING_TAP', string_tap(devices)),
+        ('Q1_UNITS', count(devices, r'Q1\[\d+\]')),
     ]
     lines = ['# core sizes, read from the core netlist by tools/layout_sizes.py']
     lines += [f'set {name} {value}' for name, value in sizes]
