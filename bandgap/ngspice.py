@@ -69,11 +69,7 @@ def deck(header, netlist, range_select, code, control):
 .param range_select={range_select} code={code}
 .include {ROOT}/benches/pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
-rrangeh range vdd {{range_select > 0.5 ? 1k : 1e12}}
-rrangel range 0 {{range_select > 0.5 ? 1e12 : 1k}}
 vsupply source 0 pwl(0 0 10u {{vdd}})
-rsupply source vdd 10
-.options num_threads=1
 .control
 {control}
 .endc

@@ -2,26 +2,12 @@
 
 .param range_select=0 code={default_code} inject_v=1 inject_i=0
 .include pins.inc
-rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}
-rrangel range 0 {range_select > 0.5 ? 1e12 : 1k}
-vsupply source 0 dc {vdd}
-rsupply source vdd 10
-.options num_threads=1
 
-* Integrate the start-up with gear, because the trapezoidal rule leaves junction
-* charge current in the pnps' base currents at the operating point, which makes
-* their base noise several times too large at ff, 125 C.
-.options method=gear
+* supply
+vsupply source 0 dc {vdd}
+.include optran.inc
 
 .control
-
-* Reach the operating point by a transient start-up from zero with the
-* supply applied as a step, with no iteration, gmin or source stepping.
-optran 0 0 0 0.5u 400u 0
-op
-let vref_op = v(vref)
-let target = v(target)
-let window = v(window)
 
 * voltage injection
 ac dec 20 1 100meg

@@ -3,26 +3,13 @@
 .param range_select=0 code={default_code}
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
-rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}
-rrangel range 0 {range_select > 0.5 ? 1e12 : 1k}
-vsupply source 0 dc {vdd} ac 1
-rsupply source vdd 10
-.options num_threads=1
 
-* Integrate the start-up with gear, because the trapezoidal rule leaves junction
-* charge current in the pnps' base currents at the operating point, which makes
-* their base noise several times too large at ff, 125 C.
-.options method=gear
+* supply, the input of the noise analysis
+vsupply source 0 dc {vdd} ac 1
+
+.include optran.inc
 
 .control
-
-* Reach the operating point by a transient start-up from zero with the
-* supply applied as a step, with no iteration, gmin or source stepping.
-optran 0 0 0 0.5u 400u 0
-op
-let vref_op = v(vref)
-let target = v(target)
-let window = v(window)
 noise v(vref) vsupply lin 1 1k 1k
 setplot noise1
 let density_uv = onoise_spectrum*1e6

@@ -5,15 +5,14 @@
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
 
-* supply ramp through the source resistance
+* supply ramp
 vsupply source 0 pwl(0 0 10u {vdd})
-rsupply source vdd 10
 
 * range low until 400 us, then high with a 1 us edge
+.param range_switched=1
 brange rangedrive 0 v = v(vdd) * min(max((time - 400u)/1u, 0), 1)
 rrange range rangedrive 1k
 
-.options num_threads=1
 .tran 0.5u 700u
 .control
 run

@@ -18,8 +18,19 @@ rtrim3l trim3 0 {bit3 > 0.5 ? 1e12 : 1k}
 rtrim4h trim4 vdd {bit4 > 0.5 ? 1k : 1e12}
 rtrim4l trim4 0 {bit4 > 0.5 ? 1e12 : 1k}
 
+* Drive the range pin the same way. A deck that switches the range while
+* running sets range_switched=1 and drives the pin itself.
+.param range_switched=0
+rrangeh range vdd {range_switched < 0.5 && range_select > 0.5 ? 1k : 1e12}
+rrangel range 0 {range_switched < 0.5 && range_select < 0.5 ? 1k : 1e12}
+
+* Feed vdd through 10 ohm from the deck's own source
+rsupply source vdd 10
+
 * ADC reference buffer input
 cload vref 0 10p
+
+.options num_threads=1
 
 * Allow vref the corner window, widened by the trim range away from the
 * default code and by five sigma of the 15 mV mismatch limit on a mismatch

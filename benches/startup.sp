@@ -3,16 +3,14 @@
 .param range_select=0 code={default_code} ramp_us=10
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
-rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}
-rrangel range 0 {range_select > 0.5 ? 1e12 : 1k}
+
+* supply ramp
 vsupply source 0 pwl(0 0 {ramp_us*1u} {vdd})
-rsupply source vdd 10
 
 * ramp end, read back by the control block
 vrampend rampend 0 dc {ramp_us*1u}
 rrampend rampend 0 1meg
 
-.options num_threads=1
 .tran 0.2u {ramp_us*1u + 400u}
 .control
 run

@@ -3,11 +3,10 @@
 .param range_select=0 code={default_code}
 .include pins.inc
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 dualrange_bandgap
-rrangeh range vdd {range_select > 0.5 ? 1k : 1e12}
-rrangel range 0 {range_select > 0.5 ? 1e12 : 1k}
+
+* supply ramp
 vsupply source 0 pwl(0 0 10u {vdd})
-rsupply source vdd 10
-.options num_threads=1
+
 .tran 0.5u 500u
 .control
 run
