@@ -30,16 +30,24 @@ def signoff_paths():
         raise SimulationError(f'{missing.args[0]} is not set; run this bench through signoff') from None
 
 
-def pin_parameters():
+def pin_parameters(path=None):
     """Return the numeric .param values of the pin block, which holds the vref window."""
+    path = Path(path or ROOT / 'benches/pins.inc')
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f'{path}: cannot read the pin block ({error.strerror})') from None
     values = {}
-    for line in (ROOT / 'benches/pins.inc').read_text().splitlines():
+    for line in text.splitlines():
         if line.lower().startswith('.param'):
             for name, value in re.findall(r'(\w+)=([-+0-9.eE]+)(?=\s|$)', line):
-                values[name] = float(value)
+                try:
+                    values[name] = float(value)
+                except ValueError:
+                    raise SimulationError(f'{path}: .param {name}={value} is not a number') from None
     for name in ('default_code', 'window_corner', 'window_code', 'window_sample'):
         if name not in values:
-            raise SimulationError(f'benches/pins.inc has no .param {name}')
+            raise SimulationError(f'{path} has no .param {name}')
     return values
 
 
@@ -55,9 +63,21 @@ def vref_window(range_select, code, mismatch):
     return target * (1 - window), target * (1 + window)
 
 
-def mismatch_sample():
-    """Return True when signoff runs this bench on a mismatch sample."""
-    return os.environ.get('SIGNOFF_SAMPLE', '0') not in ('', '0')
+def mismatch_sample(header=None):
+    """Return True when the header that signoff hands the bench turns the kit's mismatch on."""
+    # Read the same switch as the window of the decks
+    path = Path(header or signoff_paths()[0])
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f'{path}: cannot read the header ({error.strerror})') from None
+    switches = re.findall(r'^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$', text, re.IGNORECASE | re.MULTILINE)
+    if not switches:
+        raise SimulationError(f'{path} sets no MC_MM_SWITCH')
+    try:
+        return float(switches[-1]) > 0.5
+    except ValueError:
+        raise SimulationError(f'{path}: MC_MM_SWITCH is {switches[-1]!r}') from None
 
 
 def deck(header, netlist, range_select, code, control):

@@ -14,7 +14,6 @@ from bandgap.drift import box_drift_ppm
 from trim_bench import trim
 
 TEMPERATURES = np.arange(-40, 126, 5)
-WINDOWS = {0: (0.970, 1.030), 1: (0.582, 0.618)}
 FAILING_PPM = 1e6
 
 
@@ -39,17 +38,13 @@ def main():
     else:
         code = arguments.code
     print(f'trim_code = {code}')
+    mismatch = ngspice.mismatch_sample()
 
     for range_select, name in ((0, 'tc_1v0_ppm'), (1, 'tc_0v6_ppm')):
         temperatures, vref = sweep(header, netlist, folder, range_select, code)
-        low, high = WINDOWS[range_select]
+        low, high = ngspice.vref_window(range_select, code, mismatch)
 
-        # Widen the window by the trim range at a code given from outside
-        if arguments.code is not None:
-            centre = (low + high) / 2
-            low, high = low - 0.06 * centre, high + 0.06 * centre
-
-        # A point outside the corner window is a dead or false state, not drift.
+        # A point outside the window is a dead or false state, not drift.
         outside = (vref < low) | (vref > high)
         if outside.any():
             print(f'drift: range {range_select} leaves the window at {temperatures[outside]} C',

@@ -12,7 +12,6 @@ from bandgap import ngspice
 from trim_bench import measure_at
 
 CODES = np.arange(32)
-WINDOW = (0.970 * 0.94, 1.030 * 1.06)
 FAILING_MIN_MV = 0.0
 FAILING_MAX_MV = 1e6
 
@@ -25,8 +24,10 @@ def main():
     np.savetxt(folder / 'trim_curve.txt', np.column_stack([CODES, vref]), fmt=['%d', '%.9f'],
                header='code vref_volts, 1.000 V range, 27 C')
 
-    # A code outside the window widened by the trim range is a dead or false state
-    outside = (vref < WINDOW[0]) | (vref > WINDOW[1])
+    # A code outside its window is a dead or false state
+    mismatch = ngspice.mismatch_sample()
+    windows = np.array([ngspice.vref_window(0, code, mismatch) for code in CODES])
+    outside = (vref < windows[:, 0]) | (vref > windows[:, 1])
     if outside.any():
         print(f'trim curve: codes {CODES[outside].tolist()} leave the window', file=sys.stderr)
         print(f'step_min_mv = {FAILING_MIN_MV:g}')
