@@ -118,6 +118,39 @@ def box_drift_ppm(temps_c, volts, t_min=-40.0, t_max=125.0, t_ref=27.0, max_step
     return float((values.max() - values.min()) / (v_ref * (t_max - t_min)) * 1e6)
 
 
+def slope_at(temps_c, volts, at=27.0):
+    """Return the slope at `at` °C of a quadratic fit, in ppm/°C of the fitted value there.
+
+    V(T) = c0 + c1 (T - at) + c2 (T - at)^2 is fitted by least squares, so the
+    slope is c1 / c0 * 1e6. The points may come in any order, but at least 3
+    distinct temperatures around `at` are needed, every value must be finite
+    and the fitted value at `at` positive. SweepError is raised otherwise.
+    """
+    temps = np.asarray(temps_c, dtype=float)
+    values = np.asarray(volts, dtype=float)
+
+    # Check shape and values
+    if temps.ndim != 1 or values.ndim != 1:
+        raise SweepError("temperatures and voltages must be one-dimensional")
+    if temps.size != values.size:
+        raise SweepError(f"{temps.size} temperatures but {values.size} voltages")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values)) and math.isfinite(at)):
+        raise SweepError("points contain a non-finite value")
+    distinct = np.unique(temps)
+    if distinct.size != temps.size:
+        raise SweepError(f"temperatures repeat: {sorted(temps.tolist())}")
+    if temps.size < 3:
+        raise SweepError(f"only {temps.size} points, at least 3 are needed")
+    if not distinct[0] <= at <= distinct[-1]:
+        raise SweepError(f"{at:g} °C lies outside the points, {distinct[0]:g} to {distinct[-1]:g} °C")
+
+    # Fit around the slope's temperature
+    c0, c1, _ = np.polynomial.polynomial.polyfit(temps - at, values, 2)
+    if not c0 > 0:
+        raise SweepError(f"fitted value at {at:g} °C is {c0:.10g} V, must be positive")
+    return float(c1 / c0 * 1e6)
+
+
 def box_drift_from_file(path, **kw):
     """Read a sweep file and return its box-method drift in ppm/°C."""
     temps, volts = read_sweep(path)

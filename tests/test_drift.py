@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bandgap.drift import SweepError, box_drift_from_file, box_drift_ppm, read_sweep
+from bandgap.drift import SweepError, box_drift_from_file, box_drift_ppm, read_sweep, slope_at
 
 CASES = Path(__file__).resolve().parent / "cases"
 TEMPS = np.arange(-40.0, 126.0, 5.0)
@@ -102,4 +102,56 @@ def test_bad_file(name, message):
 def test_bad_arrays(temps, volts, message):
     with pytest.raises(SweepError, match=message) as caught:
         box_drift_ppm(temps, volts, max_step=100.0)
+    print(f"{message}: {caught.value}")
+
+
+SLOPE_TEMPS = np.array([-40.0, 0.0, 27.0, 75.0, 125.0])
+
+
+def test_slope_of_parabola():
+    # Take VREF = 1 + a * (T - 41)^2 + b * (T - 27), whose slope at 27 degC is known
+    a, b = -2e-6, 3e-6
+    volts = 1.0 + a * (SLOPE_TEMPS - 41.0) ** 2 + b * (SLOPE_TEMPS - 27.0)
+    value = 1.0 + a * 14.0**2
+    expected = (b - 2 * a * 14.0) / value * 1e6
+
+    slope = slope_at(SLOPE_TEMPS, volts)
+    print(f"parabola: {slope:.9f} ppm/degC at 27 degC, expected {expected:.9f}")
+    assert slope == pytest.approx(expected, rel=1e-9)
+
+
+def test_slope_of_line_at_another_temperature():
+    volts = 0.6 * (1 + 20e-6 * (SLOPE_TEMPS - 50.0))
+    slope = slope_at(SLOPE_TEMPS, volts, at=50.0)
+    print(f"line: {slope:.9f} ppm/degC at 50 degC")
+    assert slope == pytest.approx(20.0, rel=1e-9)
+
+
+def test_slope_in_any_order():
+    volts = 1.0 - 2e-6 * (SLOPE_TEMPS - 41.0) ** 2
+    order = np.array([4, 1, 3, 0, 2])
+    forward = slope_at(SLOPE_TEMPS, volts)
+    shuffled = slope_at(SLOPE_TEMPS[order], volts[order])
+    backward = slope_at(SLOPE_TEMPS[::-1], volts[::-1])
+    print(f"orders: {forward:.12f}, {shuffled:.12f}, {backward:.12f} ppm/degC")
+    assert shuffled == pytest.approx(forward, rel=1e-12)
+    assert backward == pytest.approx(forward, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "temps, volts, message",
+    [
+        ([-40.0, 125.0], [1.0, 1.1], "only 2 points"),
+        ([-40.0, 27.0, 125.0], [1.0, 1.1], "3 temperatures but 2 voltages"),
+        ([-40.0, 27.0, 75.0, 125.0], [1.0, float("nan"), 1.0, 1.1], "non-finite"),
+        ([-40.0, float("inf"), 75.0, 125.0], [1.0, 1.0, 1.0, 1.1], "non-finite"),
+        ([-40.0, 27.0, 27.0, 125.0], [1.0, 1.01, 1.02, 1.1], "temperatures repeat"),
+        ([30.0, 75.0, 125.0], [1.0, 1.01, 1.02], "outside the points"),
+        ([-40.0, 27.0, 125.0], [-1.0, -1.0, -1.0], "must be positive"),
+        ([[-40.0, 27.0, 125.0]], [[1.0, 1.0, 1.0]], "one-dimensional"),
+    ],
+)
+def test_slope_bad_points(temps, volts, message):
+    with pytest.raises(SweepError, match=message) as caught:
+        slope_at(temps, volts)
     print(f"{message}: {caught.value}")

@@ -11,6 +11,12 @@ from pathlib import Path
 CORNERS = ('tt', 'ss_cold', 'ff_hot')
 DEFAULT_CODE = 16
 FIGURE = re.compile(r'^(\w+) = (\S+)$', re.MULTILINE)
+SLOPE_ROW = 'slope_spread'
+SLOPE_TERMS = (('vbe1', 'V_BE1', 'mv', '.2f'), ('dvbe', 'dV_BE', 'mv', '.3f'),
+               ('r0', 'Across R0', 'mv', '.3f'), ('full_offset', 'V(a) - V(b)', 'uv', '.1f'),
+               ('tap_offset', 'Tap offset', 'uv', '.1f'), ('mirror_ratio', 'Mirror ratio', '', '.5f'))
+SLOPE_POINTS = ('m40', '27', '125')
+LARGEST = 5
 
 
 class RunError(RuntimeError):
@@ -23,7 +29,8 @@ class Figures(dict):
     def __init__(self, path):
         if not path.is_file():
             raise RunError(f'{path} is missing')
-        super().__init__((name, float(value)) for name, value in FIGURE.findall(path.read_text()))
+        self.text = path.read_text()
+        super().__init__((name, float(value)) for name, value in FIGURE.findall(self.text))
         self.path = path
 
     def __missing__(self, name):
@@ -75,14 +82,87 @@ def trim_step(spec, corner):
     return (curve[DEFAULT_CODE + 1] - curve[DEFAULT_CODE]) * 1000
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument('out', nargs='?', default='build/signoff/bandgap', help='sign-off out folder')
-    parser.add_argument('--markdown', type=Path, help='also write the table to this file')
-    arguments = parser.parse_args()
-    spec = Path(arguments.out) / 'spec'
-    table = rows(spec)
+def sample_count(table, row, corner):
+    """Return the number of samples behind a row's statistic, 'CORNER, sigma of N samples'."""
+    for place, _ in table.get(row, []):
+        match = re.fullmatch(rf'{corner}, [\w/ ]+ of (\d+) samples', place)
+        if match:
+            return int(match[1])
+    raise RunError(f'no statistic of {row} at {corner} in the run')
 
+
+def slope_samples(spec, table, corner='tt'):
+    """Return the slope bench's figures of every mismatch sample, by sample number."""
+    count = sample_count(table, SLOPE_ROW, corner)
+    folders = list((spec / 'slope').glob(f'{corner}_sample_*'))
+    if len(folders) != count:
+        raise RunError(f'{spec / "slope"} holds {len(folders)} samples at {corner}, the row {count}')
+    return {sample: Figures(spec / 'slope' / f'{corner}_sample_{sample}' / 'command.log')
+            for sample in range(1, count + 1)}
+
+
+def slope_entries(spec, table, corner='tt'):
+    """Return the slope's mean, sigma and correlation with vref at 27 C over the samples."""
+    figures = slope_samples(spec, table, corner)
+    slopes = [sample['slope_ppm'] for sample in figures.values()]
+    vref = [sample['vref_27_mv'] for sample in figures.values()]
+    return len(figures), [
+        ('Slope at 27 C before trim, mean', statistics.mean(slopes), 'ppm/C'),
+        ('Slope at 27 C before trim, sigma', statistic(table, SLOPE_ROW, corner), 'ppm/C'),
+        ('Correlation of the slope with vref at 27 C', statistics.correlation(slopes, vref), ''),
+    ]
+
+
+def unreachable_terms(figures):
+    """Return the terms that the slope bench noted as out of reach on the run's netlist."""
+    notes = {}
+    for name, _, _, _ in SLOPE_TERMS:
+        noted = [re.search(rf'^slope: {name} is not reachable on this netlist, (.*)$', sample.text, re.MULTILINE)
+                 for sample in figures.values()]
+        if all(noted):
+            notes[name] = noted[0][1]
+        elif any(noted):
+            raise RunError(f'{name} is out of reach on some samples of the slope bench only')
+    return notes
+
+
+def slope_trace(spec, table, corner='tt'):
+    """Return the samples of largest |slope| with their terms at -40, 27 and 125 C, and the terms out of reach."""
+    figures = slope_samples(spec, table, corner)
+    notes = unreachable_terms(figures)
+    largest = sorted(figures, key=lambda sample: -abs(figures[sample]['slope_ppm']))[:LARGEST]
+    rows = []
+    for sample in largest:
+        terms = []
+        for name, _, unit, form in SLOPE_TERMS:
+            if name not in notes:
+                label = f'_{unit}' if unit else ''
+                terms.append(' / '.join(f'{figures[sample][f"{name}_{point}{label}"]:{form}}'
+                                        for point in SLOPE_POINTS))
+        rows.append((sample, figures[sample]['slope_ppm'], terms))
+    return rows, notes
+
+
+def slope_lines(spec, table, corner='tt'):
+    count, entries = slope_entries(spec, table, corner)
+    lines = ['', f'Slope at 27 C before trim, 1.000 V range, {corner}, {count} mismatch samples (slope bench)', '',
+             '| Quantity | Transistors | Unit |', '|---|---|---|']
+    lines += [f'| {name} | {number:.4g} | {unit} |' for name, number, unit in entries]
+
+    rows, notes = slope_trace(spec, table, corner)
+    shown = [(title, unit) for name, title, unit, _ in SLOPE_TERMS if name not in notes]
+    units = {'mv': ' (mV)', 'uv': ' (uV)', '': ''}
+    lines += ['', f'The {len(rows)} samples of largest slope, terms at -40 / 27 / 125 C', '',
+              '| Sample | Slope (ppm/C) | ' + ' | '.join(f'{title}{units[unit]}' for title, unit in shown) + ' |',
+              '|---|---|' + '---|' * len(shown)]
+    for sample, slope, terms in rows:
+        lines.append(f'| {sample} | {slope:.2f} | ' + ' | '.join(terms) + ' |')
+    for name, note in notes.items():
+        lines += ['', f'The slope bench could not reach {name} on this run\'s netlist: {note}.']
+    return lines
+
+
+def model_lines(spec, table):
     lines = ['| Quantity | Corner | Model | Transistors | Unit |', '|---|---|---|---|---|']
     for corner in CORNERS:
         model = Figures(spec / 'model' / corner / 'command.log')
@@ -119,8 +199,22 @@ def main():
         for name, predicted, measured, unit in entries:
             shown = '' if measured is None else f'{measured:.4g}'
             lines.append(f'| {name} | {corner} | {predicted:.4g} | {shown} | {unit} |')
+    return lines
 
-    text = '\n'.join(lines) + '\n'
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('out', nargs='?', default='build/signoff/bandgap', help='sign-off out folder')
+    parser.add_argument('--markdown', type=Path, help='also write the table to this file')
+    parser.add_argument('--slope', action='store_true',
+                        help='only the slope over the samples, for a folder of the slope bench alone')
+    arguments = parser.parse_args()
+    spec = Path(arguments.out) / 'spec'
+    table = rows(spec)
+
+    lines = [] if arguments.slope else model_lines(spec, table)
+    lines += slope_lines(spec, table)
+    text = '\n'.join(lines).lstrip('\n') + '\n'
     print(text, end='')
     if arguments.markdown:
         arguments.markdown.write_text(text)
@@ -129,5 +223,5 @@ def main():
 if __name__ == '__main__':
     try:
         main()
-    except (RunError, KeyError, ValueError) as failure:
+    except (RunError, KeyError, ValueError, statistics.StatisticsError) as failure:
         sys.exit(f'model table: {failure}')
