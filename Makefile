@@ -44,8 +44,11 @@ $(LAYOUT): layout/bandgap_core.tcl build/layout/core_sizes.tcl
 	@grep '^bandgap_core:' build/layout/magic.log
 
 # Magic's extraction, and the project's netlist with the generic strips' capacitance
-build/extracted/bandgap_core.spice: $(LAYOUT) build/xschem/bandgap_core.spice
+# signoff's LVS takes a pnp count within 1 % as equal, so the units of each
+# emitter net are counted against the schematic after every extraction
+build/extracted/bandgap_core.spice: $(LAYOUT) build/xschem/bandgap_core.spice tools/pnp_count.py
 	signoff extract signoff/bandgap_core.toml bandgap_core
+	$(PYTHON) tools/pnp_count.py $@ build/xschem/bandgap_core.spice || (rm -f $@ && false)
 
 $(STRIPS): build/extracted/bandgap_core.spice build/xschem/bandgap_core.spice tools/strip_caps.py
 	$(PYTHON) tools/strip_caps.py $< $@

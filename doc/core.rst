@@ -18,11 +18,12 @@ Resistor strips
      - Count
      - Reason
    * - R_out, R0 and the trim
-     - res_high_po 5.73 x 112.4 um (6.43 kohm)
-     - 75 string units (out_0v6 at 45), 8 fixed R0 units, trim segment k of 16 / 2^k units in
-       parallel (LSB 402 ohm)
+     - res_high_po 5.73 x 88.04 um (5.05 kohm)
+     - 95 string units (out_0v6 at 57), 9 fixed R0 units and R0F of 7 units in parallel, trim
+       segment k of 16 / 2^k units in parallel (LSB 316 ohm)
      - Equal strips make the PTAT and CTAT gains ratios of neighbours. 5.73 um is the widest fixed
-       width, so R_out carries the least poly CD shift.
+       width, so R_out carries the least poly CD shift. The length sets the CTAT gain R_out / R1,
+       and R0F sets the PTAT gain in steps finer than a strip.
    * - R1 half, high_po share
      - res_high_po 1.41 x 1050.6 um, five in series, three strings in parallel (405 kohm)
      - four halves

@@ -299,3 +299,46 @@ At ff_hot the mirror's legs still carried 1.4 uA at the top of the first gate sw
 model bench's mirror block on the extracted core), so
 the loop's solution fell outside the table and the search had no sign change. The sweep now starts
 at vdd - 0.15 V, and the model brackets leg A's current by the mirror table's range.
+
+The pnp array
+=============
+
+Slope that no trim at 27 C removes
+----------------------------------
+
+With one Q1 unit and eight Q2 units, the 30 mismatch samples swept at a fixed code showed a slope at
+27 C that spread by 10.6 ppm/C sigma and did not follow the output's value at 27 C (correlation
+0.06), so neither the PTAT trim nor any trim at one temperature could remove it. The kit draws one
+mismatch number per pnp unit that scales both the saturation current and its temperature exponent
+(xti = 5 (1 + mm_is), 0.22 % sigma a unit), so each unit's V_BE error turns over temperature instead
+of being PTAT-shaped. Q1 and Q2 are now 16 and 128 units, each its own instance, in one
+common-centroid array, which divides that error by four.
+
+Output low with the array alone
+-------------------------------
+
+The core with only the array grown read 944.4 mV at code 16 and trimmed to code 31, the end of the
+range (operating and drift benches at tt on the schematic). Sixteen times the emitter area at the same
+current lowers V_BE1 by V_T ln 16, about 72 mV, and steepens its fall with temperature, while the CTAT
+gain for zero slope stays nearly where it was. R0's fixed part went to nine unit strips and the string
+to 95 units (out_0v6 at 57), which raises the PTAT gain by about 13 %, and the unit strip was
+shortened to 88.04 um to put the CTAT gain back at the old centring.
+
+PTAT gain between whole strips
+------------------------------
+
+The string must be a multiple of five units for the 0.600 V tap, so whole unit strips move the PTAT
+gain R_out/R0 in steps of about 1 %, which is 5 mV at the output and more than a trim code. Nine strips in R0 and 95 in the string read 1010.6 mV at code 16 and trimmed to
+code 13 (schematic, tt). R0F, seven unit strips in parallel after R0's fixed part, adds a seventh of
+a strip and puts the output at 1000.5 mV at code 16. Six in parallel read 999.3 mV, and its trimmed box
+at tt was 15.8 ppm/C against 13.1, because the half step of PTAT error left after the trim fell the
+other way.
+
+A dummy pnp that the LVS passes
+-------------------------------
+
+The planted layout fault of the old array joined a corner dummy's emitter to s5. On the new array
+the LVS still matched, because signoff takes a pnp count within 1 % of the schematic's as equal and
+129 against 128 units is 0.8 %. The planted LVS fault now joins the dummy to a (17 against 16 Q1
+units), which the LVS catches, and make counts the units of each emitter net in the extraction
+against the schematic, which catches the dummy on s5. The tool's tolerance is listed as open.

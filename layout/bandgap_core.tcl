@@ -47,9 +47,14 @@ proc stack {x y from to} {
 }
 
 proc port_label {name layer x y index} {
+    net_label $name $layer $x $y
+    port make $index
+}
+
+# Name an inner net, so that benches can probe it in the extraction
+proc net_label {name layer x y} {
     box [snap5 [expr {$x - 0.1}]]um [snap5 [expr {$y - 0.1}]]um [snap5 [expr {$x + 0.1}]]um [snap5 [expr {$y + 0.1}]]um
     label $name c $layer
-    port make $index
 }
 
 # devices
@@ -631,6 +636,11 @@ foreach item $row {
             stack $left_x $below 1 3
             wire metal3 0.5 $left_x $device_y $left_x $below
             stack $left_x $device_y 1 3
+
+            # Name the sources of legs A and out for the mirror ratio
+            if {[regexp {^MM([AO])(\d)$} $item -> leg unit]} {
+                net_label d[string tolower $leg]$unit metal3 $left_x [expr {($device_y + $below) / 2.0}]
+            }
         }
     }
     set x [expr {$x + [half_width $key] + $row_gap}]

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""pnp units per emitter net, drawn against schematic"""
+
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+PNP = re.compile(r'^\s*[Xx]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pnp_\S+)', re.IGNORECASE)
+
+
+def units(path):
+    """Return {(model, collector, base, emitter): count} over every pnp instance in a netlist."""
+    text = Path(path).read_text().replace('\n+', ' ')
+    counts = Counter()
+    for line in text.splitlines():
+        match = PNP.match(line)
+        if match:
+            collector, base, emitter, model = match.groups()
+            counts[(model.lower(), collector, base, emitter)] += 1
+    if not counts:
+        raise SystemExit(f'error: no pnp instance in {path}')
+    return counts
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit('usage: pnp_count.py EXTRACTED SCHEMATIC')
+    drawn, schematic = (units(path) for path in sys.argv[1:])
+
+    # Set the dummies apart, every terminal on one net
+    dummies = {key: count for key, count in drawn.items() if len(set(key[1:])) == 1}
+    for key, count in dummies.items():
+        print(f'pnp dummies {key[0]} on {key[1]}: {count}')
+
+    # Compare every other terminal pattern
+    differences = 0
+    for key in sorted((set(drawn) - set(dummies)) | set(schematic)):
+        model, collector, base, emitter = key
+        same = drawn.get(key, 0) == schematic.get(key, 0)
+        print(f'pnp {"units" if same else "units differ"} {model} c={collector} b={base} e={emitter}: '
+              f'{drawn.get(key, 0)} drawn, {schematic.get(key, 0)} in the schematic')
+        differences += not same
+    if differences:
+        raise SystemExit('error: the drawn pnp units differ from the schematic')
+    print(f'pnp count: {sum(schematic.values())} units match')
+
+if __name__ == '__main__':
+    main()
