@@ -13,10 +13,11 @@ vsupply source 0 dc {vdd}
 ac dec 20 1 100meg
 let return_v = -v(xdut.amp_out)/v(xdut.gate)
 
-* current injection
-alterparam inject_v=0
-alterparam inject_i=1
-reset
+* Switch to current injection by the sources' ac values alone. A reset here
+* would drop the optran start-up and take the second run's operating point
+* from gmin stepping, which need not be the first run's.
+alter @v.xdut.vprobe[acmag]=0
+alter @i.xdut.iprobe[acmag]=1
 ac dec 20 1 100meg
 let through = v.xdut.vprobe#branch
 let return_i = through/(1 - through)
