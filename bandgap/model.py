@@ -14,9 +14,13 @@ from bandgap.trim import search_code
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
-Q2_UNITS = 8
+AREA_RATIO = 8
 TRIM_TEMPERATURE = 27.0
 TARGET_1V0 = 1.000
+SLOPE_TEMPERATURES = (-40.0, 0.0, 27.0, 75.0, 125.0)
+
+# pnp model terms that take a mismatch draw, in the columns of block_pnp_draws.txt
+PNP_TERMS = ('is', 'xti', 'bf', 'ise', 'vaf')
 
 
 class BlockError(ValueError):
@@ -121,6 +125,16 @@ class Errors:
     leg_out: float = 0.0     # relative, output leg against leg A
     vbe_q1: float = 0.0      # V
     vbe_q2: float = 0.0      # V
+    is_q1: float = 0.0       # mean draw of IS over Q1's units, relative
+    is_q2: float = 0.0
+    xti_q1: float = 0.0      # mean draw of XTI, relative
+    xti_q2: float = 0.0
+    bf_q1: float = 0.0       # mean draw of BF, relative
+    bf_q2: float = 0.0
+    ise_q1: float = 0.0      # mean draw of ISE, relative, with the sign of the kit's (1 - draw)
+    ise_q2: float = 0.0
+    vaf_q1: float = 0.0      # mean draw of VAF, the same way
+    vaf_q2: float = 0.0
     r1a: float = 0.0         # relative
     k_a: float = 0.0         # relative
     r1b: float = 0.0
@@ -135,7 +149,7 @@ class Errors:
 class Corner:
     """The block runs of one corner, read from their files."""
 
-    def __init__(self, folder, amplifier=True, mirror=True, trim=True):
+    def __init__(self, folder, amplifier=True, mirror=True, trim=True, draws=True):
         folder = Path(folder)
 
         # Q1 and the Q2 units
@@ -147,6 +161,17 @@ class Corner:
             self.pnp[temperature] = (np.log(chosen[:, 0]), chosen[:, 2], chosen[:, 3])
         self.lowest_current = float(np.exp(max(table[0][0] for table in self.pnp.values())))
         self.highest_current = float(np.exp(min(table[0][-1] for table in self.pnp.values())))
+
+        # V_BE change per unit of each side's mean draw of each term
+        self.draws = None
+        if draws:
+            rows = np.array(read_rows(folder / 'block_pnp_draws.txt', [float] * (2 + 2 * len(PNP_TERMS))))
+            self.draws = {}
+            for temperature in self.temperatures:
+                chosen = rows[np.isclose(rows[:, 1], temperature)]
+                if not len(chosen):
+                    raise BlockError(f'block_pnp_draws.txt: no rows at {temperature:g} C')
+                self.draws[temperature] = (np.log(chosen[:, 0]), chosen[:, 2:])
 
         # Every strip over temperature
         self.strips = {}
@@ -197,6 +222,19 @@ class Corner:
         if not log_current[0] <= math.log(current) <= log_current[-1]:
             raise BlockError(f'pnp current {current:.3g} A outside the block run')
         return float(np.interp(math.log(current), log_current, values))
+
+    def drawn(self, column, current, temperature, errors):
+        """Return the V_BE change of Q1 (column 1) or the Q2 units (2) for their mean draws."""
+        amounts = [getattr(errors, f'{term}_q{column}') for term in PNP_TERMS]
+        if not any(amounts):
+            return 0.0
+        if self.draws is None:
+            raise BlockError('pnp draws asked for without block_pnp_draws.txt')
+        log_current, table = self.draws[self.table_temperature(temperature)]
+        if not log_current[0] <= math.log(current) <= log_current[-1]:
+            raise BlockError(f'pnp current {current:.3g} A outside the draws block run')
+        return sum(amount * float(np.interp(math.log(current), log_current, table[:, 2 * index + column - 1]))
+                   for index, amount in enumerate(amounts) if amount)
 
     def table_temperature(self, temperature):
         match = self.temperatures[np.isclose(self.temperatures, temperature)]
@@ -286,10 +324,12 @@ def solve(corner, temperature, code, errors=Errors()):
     v_os = corner.offset(temperature) + errors.offset
 
     def v_be1(current):
-        return corner.vbe(1, current, temperature) + errors.vbe_q1
+        return (corner.vbe(1, current, temperature) + errors.vbe_q1
+                + corner.drawn(1, current, temperature, errors))
 
     def v_be2(current):
-        return corner.vbe(2, current, temperature) + errors.vbe_q2
+        return (corner.vbe(2, current, temperature) + errors.vbe_q2
+                + corner.drawn(2, current, temperature, errors))
 
     def leg_a(current_a):
         current_q1 = brentq(lambda i: i + v_be1(i) / r1a - current_a, lowest, highest, xtol=1e-16)
@@ -327,9 +367,9 @@ def first_order_vref(point, corner):
     return point.ratio_out * point.r_out * (point.v_a / point.r1a + delta_vbe / point.r0)
 
 
-def zero_slope_ratio(vbe_slope, units=Q2_UNITS):
-    """R1 / R0 that cancels a V_BE falling by vbe_slope V/K with dV_BE = V_T ln(units)."""
-    return vbe_slope * CHARGE / (BOLTZMANN * math.log(units))
+def zero_slope_ratio(vbe_slope, ratio=AREA_RATIO):
+    """R1 / R0 that cancels a V_BE falling by vbe_slope V/K with dV_BE = V_T ln(ratio)."""
+    return vbe_slope * CHARGE / (BOLTZMANN * math.log(ratio))
 
 
 def delta_vbe(corner, temperature, current):
@@ -407,12 +447,14 @@ def shapes(corner, temperatures, code):
     return np.vstack([flat, ctat, ptat]).T
 
 
-def split_spread(corner, sources, code, temperatures=(-40.0, 27.0, 125.0)):
+def split_spread(corner, sources, code, whole=(), temperatures=(-40.0, 27.0, 125.0)):
     """Split the untrimmed spread into flat, CTAT and PTAT parts.
 
-    sources maps a name to an Errors of one sigma. Returns the sigma of each
-    part at 27 C in volts, the sigma in total, and the sigma of the slope
-    that each part leaves after a one-point PTAT trim, in ppm/C.
+    sources maps a name to an Errors of one sigma. The sources named in
+    whole have shapes of their own and form a fourth part unsplit. Returns
+    the sigma of each part at 27 C in volts, the sigma in total, and the
+    sigma of the slope that each part leaves after a one-point PTAT trim,
+    in ppm/C.
     """
     temperatures = np.asarray(temperatures, dtype=float)
     gains = sensitivities(corner, temperatures, code)
@@ -421,19 +463,24 @@ def split_spread(corner, sources, code, temperatures=(-40.0, 27.0, 125.0)):
     span = temperatures[-1] - temperatures[0]
     vref = solve(corner, TRIM_TEMPERATURE, code).vref_1v0
 
-    parts = np.zeros(3)
-    slopes = np.zeros(3)
+    def trimmed_slope(curve):
+        # A PTAT trim removes the error at 27 C along the PTAT shape
+        left = curve - curve[trim_index] * basis[:, 2]
+        return (left[-1] - left[0]) / span / vref * 1e6
+
+    parts = np.zeros(4)
+    slopes = np.zeros(4)
     total = 0.0
-    for errors in sources.values():
+    for name, errors in sources.items():
         change = effect(gains, errors)
         total += change[trim_index] ** 2
+        if name in whole:
+            parts[3] += change[trim_index] ** 2
+            slopes[3] += trimmed_slope(change) ** 2
+            continue
         amounts = np.linalg.solve(basis, change)
         for part in range(3):
-            curve = amounts[part] * basis[:, part]
-
-            # A PTAT trim removes the error at 27 C along the PTAT shape
-            left = curve - curve[trim_index] * basis[:, 2]
-            slopes[part] += ((left[-1] - left[0]) / span / vref * 1e6) ** 2
+            slopes[part] += trimmed_slope(amounts[part] * basis[:, part]) ** 2
             parts[part] += amounts[part] ** 2
     return np.sqrt(parts), math.sqrt(total), np.sqrt(slopes)
 
@@ -496,3 +543,35 @@ def mismatch_drift(corner, sources, code, draws=4000, seed=1):
         trimmed = curve + codes * step
         drifts[draw] = box_drift_ppm(temperatures, trimmed)
     return drifts
+
+
+def slope_ppm(temperatures, values, at=TRIM_TEMPERATURE):
+    """Return the slope at `at` of a quadratic fit, in ppm/C of the value there.
+
+    values may hold one curve a column. The value at `at` is the curve's own
+    point, so `at` must be one of the temperatures.
+    """
+    temperatures = np.asarray(temperatures, dtype=float)
+    values = np.asarray(values, dtype=float)
+    index = np.flatnonzero(np.isclose(temperatures, at))
+    if index.size != 1:
+        raise ValueError(f'no point at {at:g} C among {temperatures.tolist()}')
+    curvature, slope, _ = np.polyfit(temperatures - at, values, 2)
+    return slope / values[index[0]] * 1e6
+
+
+def mismatch_slopes(corner, sources, code, only=None, draws=4000, seed=1, temperatures=SLOPE_TEMPERATURES):
+    """Return the untrimmed 1.000 V range's slope at 27 C for random draws of sources, in ppm/C.
+
+    Each draw sums every source at a normal random multiple of its sigma.
+    With only, the sources not named there are held at zero in the same
+    draws, so that a share and the whole come from one set of numbers.
+    """
+    temperatures = np.asarray(temperatures, dtype=float)
+    gains = sensitivities(corner, temperatures, code)
+    curves = np.array([effect(gains, errors) for errors in sources.values()])
+    nominal = np.array([solve(corner, temperature, code).vref_1v0 for temperature in temperatures])
+    weights = np.random.default_rng(seed).standard_normal((draws, len(curves)))
+    if only is not None:
+        weights[:, [name not in only for name in sources]] = 0.0
+    return slope_ppm(temperatures, (nominal + weights @ curves).T)

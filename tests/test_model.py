@@ -13,6 +13,20 @@ EXTRAPOLATED = 1.2           # V_BE at 0 K, V
 VBE_SLOPE = 1.8e-3           # V/K
 R1 = 600e3
 TC = 0.5e-3
+XTI = 5.0
+TREF = 30.0
+BETA_TERM = 2e-3             # V per unit of beta draw
+
+
+def is_term(temperature):
+    """V_BE change per unit of IS draw."""
+    return -model.thermal_voltage(temperature)
+
+
+def xti_term(temperature):
+    """V_BE change per unit of XTI draw."""
+    kelvin = (temperature + model.KELVIN) / (TREF + model.KELVIN)
+    return -model.thermal_voltage(temperature) * XTI * math.log(kelvin)
 
 
 def write_blocks(folder, r1_over_r0, tc_r0=TC):
@@ -27,6 +41,14 @@ def write_blocks(folder, r1_over_r0, tc_r0=TC):
         delta = model.thermal_voltage(temperature) * math.log(8)
         lines += [f'{current:.6e} {temperature} {vbe:.12f} {vbe - delta:.12f}' for current in CURRENTS]
     (folder / 'block_pnp.txt').write_text('\n'.join(lines) + '\n')
+
+    # Draws as an ideal diode takes them: IS and XTI of the analytic form, flat BF and ISE terms, no VAF term
+    lines = ['# emitter_current_a temperature_c, then each term for Q1 and Q2']
+    for temperature in sorted(set(TEMPERATURES)):
+        terms = (is_term(temperature), xti_term(temperature), BETA_TERM, BETA_TERM / 2, 0.0)
+        values = ' '.join(f'{value:.9g} {value:.9g}' for value in terms)
+        lines += [f'{current:.6e} {temperature} {values}' for current in CURRENTS]
+    (folder / 'block_pnp_draws.txt').write_text('\n'.join(lines) + '\n')
 
     # Two equal halves for each R1, one R0 strip and a string tapped at 60 %
     def scaled(ohms, temperature, tc=TC):
@@ -54,6 +76,49 @@ def write_blocks(folder, r1_over_r0, tc_r0=TC):
 def ideal_corner(folder, r1_over_r0, **kw):
     write_blocks(folder, r1_over_r0, **kw)
     return model.Corner(folder, amplifier=False, mirror=False)
+
+
+def test_pnp_draws_move_vbe_by_their_terms(tmp_path):
+    print('solving an ideal core with Q1 drawn up by 1 % in IS and XTI, and the Q2 units in BF and ISE')
+    corner = ideal_corner(tmp_path, model.zero_slope_ratio(VBE_SLOPE))
+    for temperature in (-40.0, 27.0, 125.0):
+        base = model.solve(corner, temperature, 16)
+        moved = model.solve(corner, temperature, 16, model.Errors(is_q1=0.01, xti_q1=0.01))
+        shift = 0.01 * (is_term(temperature) + xti_term(temperature))
+        assert moved.v_a - base.v_a == pytest.approx(shift, rel=1e-3)
+        moved = model.solve(corner, temperature, 16, model.Errors(bf_q2=0.01, ise_q2=0.01))
+        assert moved.v_b - moved.current_q2 * moved.r0 - corner.vbe(2, moved.current_q2, temperature) == \
+            pytest.approx(0.015 * BETA_TERM, rel=1e-3)
+
+
+def test_is_draw_of_q1_turns_the_slope(tmp_path):
+    print('fitting the slope at 27 C of an ideal core with and without an Is draw of Q1')
+    corner = ideal_corner(tmp_path, model.zero_slope_ratio(VBE_SLOPE))
+    temperatures = model.SLOPE_TEMPERATURES
+    base = [model.solve(corner, t, 16).vref_1v0 for t in temperatures]
+    moved = [model.solve(corner, t, 16, model.Errors(is_q1=0.01, xti_q1=0.01)).vref_1v0 for t in temperatures]
+    assert abs(model.slope_ppm(temperatures, base)) < 0.01
+
+    # A higher Is lowers V_BE1 and dV_BE, more so when hot
+    assert model.slope_ppm(temperatures, moved) < -10
+
+    # Shares come from the same draws, so they add up to the whole except where each share moves the value at 27 C
+    sources = {'q1_xti': model.Errors(xti_q1=0.01), 'q2_xti': model.Errors(xti_q2=0.01 / math.sqrt(8))}
+    whole = model.mismatch_slopes(corner, sources, 16, draws=400)
+    q1 = model.mismatch_slopes(corner, sources, 16, only=('q1_xti',), draws=400)
+    q2 = model.mismatch_slopes(corner, sources, 16, only=('q2_xti',), draws=400)
+    nominal = model.slope_ppm(temperatures, base)
+    assert np.allclose(whole - nominal, (q1 - nominal) + (q2 - nominal), rtol=0.01, atol=0.5)
+    assert q2.std() < q1.std() < whole.std()
+
+
+def test_slope_fit_is_exact_on_a_parabola():
+    print('fitting the slope at 27 C of a parabola')
+    temperatures = np.array(model.SLOPE_TEMPERATURES)
+    values = 1.0 + 20e-6 * (temperatures - 27) - 0.3e-6 * (temperatures - 27) ** 2
+    assert model.slope_ppm(temperatures, values) == pytest.approx(20.0, rel=1e-9)
+    with pytest.raises(ValueError, match='no point at 30 C'):
+        model.slope_ppm(temperatures, values, at=30.0)
 
 
 def test_ideal_core_has_no_drift_at_the_zero_slope_ratio(tmp_path):

@@ -75,6 +75,18 @@ def trim_step(spec, corner):
     return (curve[DEFAULT_CODE + 1] - curve[DEFAULT_CODE]) * 1000
 
 
+def slope_entries(model, table):
+    """The model's slope at 27 C before trim and its pnp part, beside the pnp bench's samples."""
+    return [
+        ('Slope at 27 C before trim, nominal', model['slope_27_ppm'], None, 'ppm/C'),
+        ('Slope at 27 C before trim, sigma', model['slope_27_sigma_ppm'], None, 'ppm/C'),
+        ('Slope at 27 C before trim from the pnps alone, sigma', model['slope_27_pnp_sigma_ppm'],
+         statistic(table, 'pnp_slope_spread', 'tt'), 'ppm/C'),
+        ('pnp part of the spread, sigma', model['sigma_pnp_mv'], None, 'mV'),
+        ('Slope after trim from the pnp part, sigma', model['slope_pnp_ppm'], None, 'ppm/C'),
+    ]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('out', nargs='?', default='build/signoff/bandgap', help='sign-off out folder')
@@ -116,6 +128,7 @@ def main():
                 ('Share of parts above 30 ppm/C', model['mismatch_drift_over_30_pct'],
                  100 * sum(drift > 30 for drift in drifts) / len(drifts), '%'),
             ]
+            entries += slope_entries(model, table)
         for name, predicted, measured, unit in entries:
             shown = '' if measured is None else f'{measured:.4g}'
             lines.append(f'| {name} | {corner} | {predicted:.4g} | {shown} | {unit} |')
