@@ -91,6 +91,19 @@ def sample_count(table, row, corner):
     raise RunError(f'no statistic of {row} at {corner} in the run')
 
 
+def model_slope_entries(model, table):
+    """Return the model's slope at 27 C before trim and its pnp part, beside the samples' statistics."""
+    return [
+        ('Slope at 27 C before trim, nominal', model['slope_27_ppm'], None, 'ppm/C'),
+        ('Slope at 27 C before trim, sigma', model['slope_27_sigma_ppm'],
+         statistic(table, SLOPE_ROW, 'tt'), 'ppm/C'),
+        ('Slope at 27 C before trim from the pnps alone, sigma', model['slope_27_pnp_sigma_ppm'],
+         statistic(table, 'pnp_slope_spread', 'tt'), 'ppm/C'),
+        ('pnp part of the spread, sigma', model['sigma_pnp_mv'], None, 'mV'),
+        ('Slope after trim from the pnp part, sigma', model['slope_pnp_ppm'], None, 'ppm/C'),
+    ]
+
+
 def slope_samples(spec, table, corner='tt'):
     """Return the slope bench's figures of every mismatch sample, by sample number."""
     count = sample_count(table, SLOPE_ROW, corner)
@@ -196,6 +209,7 @@ def model_lines(spec, table):
                 ('Share of parts above 30 ppm/C', model['mismatch_drift_over_30_pct'],
                  100 * sum(drift > 30 for drift in drifts) / len(drifts), '%'),
             ]
+            entries += model_slope_entries(model, table)
         for name, predicted, measured, unit in entries:
             shown = '' if measured is None else f'{measured:.4g}'
             lines.append(f'| {name} | {corner} | {predicted:.4g} | {shown} | {unit} |')
