@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from bandgap.drift import box_drift_ppm
+from bandgap.drift import box_drift_ppm, slope_at
 from bandgap.trim import search_code
 
 BOLTZMANN = 1.380649e-23
@@ -546,18 +546,14 @@ def mismatch_drift(corner, sources, code, draws=4000, seed=1):
 
 
 def slope_ppm(temperatures, values, at=TRIM_TEMPERATURE):
-    """Return the slope at `at` of a quadratic fit, in ppm/C of the value there.
+    """Return the slope at `at` of a quadratic fit, in ppm/C of the fitted value there.
 
-    values may hold one curve a column. The value at `at` is the curve's own
-    point, so `at` must be one of the temperatures.
+    values may hold one curve a column, and then one slope a curve is returned.
     """
-    temperatures = np.asarray(temperatures, dtype=float)
     values = np.asarray(values, dtype=float)
-    index = np.flatnonzero(np.isclose(temperatures, at))
-    if index.size != 1:
-        raise ValueError(f'no point at {at:g} C among {temperatures.tolist()}')
-    curvature, slope, _ = np.polyfit(temperatures - at, values, 2)
-    return slope / values[index[0]] * 1e6
+    if values.ndim == 1:
+        return slope_at(temperatures, values, at)
+    return np.array([slope_at(temperatures, curve, at) for curve in values.T])
 
 
 def mismatch_slopes(corner, sources, code, only=None, draws=4000, seed=1, temperatures=SLOPE_TEMPERATURES):

@@ -737,7 +737,8 @@ def main():
             worst = max(worst, abs(error))
             print(f'model: range {range_select} at {check:4d} C model {predicted * 1000:9.3f} mV '
                   f'transistors {measured * 1000:9.3f} mV error {error:+.3f} mV', file=sys.stderr)
-    window = abs(transistors[(0, 27)] - 1.0) < 0.03 + 0.075 * (os.environ.get('SIGNOFF_SAMPLE', '0') not in ('', '0'))
+    low, high = ngspice.vref_window(0, DEFAULT_CODE, ngspice.mismatch_sample())
+    window = low <= transistors[(0, 27)] <= high
 
     # Terms and predictions
     at_corner = model.solve(corner, temperature, DEFAULT_CODE)

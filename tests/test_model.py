@@ -117,8 +117,8 @@ def test_slope_fit_is_exact_on_a_parabola():
     temperatures = np.array(model.SLOPE_TEMPERATURES)
     values = 1.0 + 20e-6 * (temperatures - 27) - 0.3e-6 * (temperatures - 27) ** 2
     assert model.slope_ppm(temperatures, values) == pytest.approx(20.0, rel=1e-9)
-    with pytest.raises(ValueError, match='no point at 30 C'):
-        model.slope_ppm(temperatures, values, at=30.0)
+    with pytest.raises(ValueError, match='outside the points'):
+        model.slope_ppm(temperatures, values, at=130.0)
 
 
 def test_ideal_core_has_no_drift_at_the_zero_slope_ratio(tmp_path):
