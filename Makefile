@@ -79,8 +79,9 @@ signoff: netlists layout build/spice/dualrange_bandgap_loop.spice
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
-	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	    TIMEFORMAT="== $$name took %0R s, %0U s user and %0S s system CPU"; \
+	    time { signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; }; \
 	done; exit $$status
 
 # the model's predictions beside the transistors' figures of the same run
