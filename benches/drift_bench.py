@@ -40,7 +40,10 @@ def main():
     print(f'trim_code = {code}')
     mismatch = ngspice.mismatch_sample()
 
-    for range_select, name in ((0, 'tc_1v0_ppm'), (1, 'tc_0v6_ppm')):
+    # Sweep only the 1.000 V range on a mismatch sample, the one range that the
+    # mismatch row judges, because the samples' sweeps take most of the run.
+    ranges = ((0, 'tc_1v0_ppm'),) if mismatch else ((0, 'tc_1v0_ppm'), (1, 'tc_0v6_ppm'))
+    for range_select, name in ranges:
         temperatures, vref = sweep(header, netlist, folder, range_select, code)
         low, high = ngspice.vref_window(range_select, code, mismatch)
 

@@ -79,8 +79,6 @@ def split_core(cell):
 
     if not parts['q1'] or not parts['q2']:
         raise NetlistError(f"expected units of Q1 and Q2, found {len(parts['q1'])} and {len(parts['q2'])}")
-    if len(parts['q2']) % len(parts['q1']):
-        raise NetlistError(f"{len(parts['q2'])} Q2 units are no whole multiple of {len(parts['q1'])} Q1 units")
     for network in NETWORK_NODES:
         if not parts[network]:
             raise NetlistError(f'no strips found for {network}')

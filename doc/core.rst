@@ -44,6 +44,41 @@ from the generic share), inside the 0.02 % that the plan allows. The generic str
 206,000 um2 in all, 0.8 times the first circuit's 250,000 um2, because the narrow strips that the
 null needs at this share are short.
 
+pnp array
+---------
+
+Q1 and Q2 are 16 and 128 units of pnp_05v5_W3p40L3p40, each its own instance, drawn as a 12 x 12
+array of 3 x 3 blocks with one Q1 unit at the centre of each block and a ring of 52 dummies. The kit
+draws each unit's saturation current and its temperature exponent from its own mismatch numbers, so
+a unit's V_BE error turns over temperature and leaves a slope at 27 C that no trim at one temperature
+removes. Its share of the output's slope falls with the square root of the unit count.
+
+.. list-table:: Slope at 27 C before trim from the pnps alone, sigma over mismatch
+   :header-rows: 1
+
+   * - Array
+     - pnp share, ppm/C
+     - Run
+   * - 1 and 8 units
+     - 9.5
+     - model bench on the former extracted core, kit mismatch terms
+   * - 16 and 128 units
+     - 2.5 (2.6 on the model)
+     - pnp bench on the 30 samples at tt, and the model bench, sign-off run
+
+The plan allows the pnps 4 ppm/C sigma, so that the whole slope spread at a fixed code stays under
+5 ppm/C with the resistors' and FETs' share of about 3. Eight and 64 units would leave about 3.5 and
+little margin, and the 196 units with their dummies take only 90 x 90 um, so 16 and 128 were drawn.
+
+At the new current density each Q2 unit carries about 8 nA, where the kit's non-ideal base current
+raises dV_BE above V_T ln 8 by 0.86, 0.89 and 1.05 mV at -40, 27 and 125 C (pnp bench, tt). Sixteen
+times the emitter area lowers V_BE1 by V_T ln 16 and steepens its slope, so R0 and the string were
+centred again: nine unit strips and R0F (seven in parallel) in R0, 95 in the string, and a unit strip
+of 88.04 um instead of 112.4 um, which keeps the CTAT gain at its former centring relative to the
+zero-slope value. The taps sit 36 mV lower, at 0.37 V at ss_cold and 0.20 V at ff_hot. The pair's
+tail then has 0.289 V at ss_cold (0.262 V before), and at ff_hot the pair's drains sit 0.108 V below
+its sources, about three thermal voltages, in weak inversion.
+
 Share and centring
 ------------------
 

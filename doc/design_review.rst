@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 table keeps what they found, in the plan's names, and the test or run that now covers each case.
 DR1 to DR11 come from the first review. SR1 to SR3 were found in the first circuit's sign-off run and
 its waveforms, and DR12 to DR16 come from the second review, of the plan as it was rewritten around
-the first circuit's results.
+the first circuit's results. DR22 was found by measurement on the 30 samples before the stages beyond
+the specification, and the pnp array answers it.
 Severity is high where a limit of the specification fails outright, medium where the margin goes, and
 low for a stretch row. Where the run is not built yet, the table says so.
 
@@ -154,3 +155,14 @@ low for a stretch row. Where the run is not built yet, the table says so.
        gets each generic strip's p2ps capacitance from its drawn size.
      - phase_margin at every corner and on the 30 samples, on the extracted core with the strips'
        capacitance; the extracted tap capacitance is printed beside the schematic's estimate.
+   * - DR22
+     - At a fixed code the slope at 27 C spreads by 10.6 ppm/C sigma over the 30 samples and does not
+       follow the value at 27 C, because the kit's pnp mismatch turns each unit's V_BE about a
+       temperature instead of shifting it by a PTAT amount. No trim at 27 C removes it.
+     - high
+     - Q1 and Q2 are 16 and 128 units in one common-centroid array with a ring of dummies; R0 and the
+       string are centred again for the lower V_BE; the model takes each drawn term of the kit's pnp
+       mismatch per unit.
+     - The slope bench on the 30 samples with the row slope_spread (at most 5 ppm/C sigma):
+       SLOPE_FIGURE. The pnp bench on the 30 samples with the row pnp_slope_spread (at most
+       4 ppm/C sigma): PNP_FIGURE. Both in the sign-off run.

@@ -342,3 +342,17 @@ the LVS still matched, because signoff takes a pnp count within 1 % of the schem
 129 against 128 units is 0.8 %. The planted LVS fault now joins the dummy to a (17 against 16 Q1
 units), which the LVS catches, and make counts the units of each emitter net in the extraction
 against the schematic, which catches the dummy on s5. The tool's tolerance is listed as open.
+
+Benches
+=======
+
+Two operating points in one loop gain
+-------------------------------------
+
+The loop bench took the voltage injection's .ac at the operating point of the optran start-up, then
+reset the circuit to switch to current injection. The reset dropped the optran setting, so the
+second .ac took its operating point from gmin stepping (dynamic gmin stepping failed on the extracted
+core and true gmin stepping completed), and the Middlebrook combination mixed two operating points
+of which only the first was checked against the vref window. The bench now switches to current
+injection by the probe sources' ac values alone, so both runs start from the same optran start-up.
+The phase margin moved by 0.4 to 1.5 degrees at the three corners (loop bench, extracted core).

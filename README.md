@@ -9,6 +9,11 @@ the larger temperature coefficient, so the CTAT gain falls with temperature and 
 cancels most of the T ln T bow of V_BE. Each CTAT resistor is split at its midpoint and the amplifier
 senses the two taps, which keeps its PMOS input pair saturated at 1.62 V, slow and cold.
 
+Q1 and Q2 are 16 and 128 pnp units in one common-centroid array. The kit draws each unit's saturation
+current and its temperature exponent from its own mismatch numbers, so a unit's V_BE error turns over
+temperature and leaves a slope that no trim at 27 C removes. The array's unit count keeps that slope's
+spread under the 5 ppm/C sigma that a part trimmed once at 27 C can afford.
+
 Every block is on transistors, and the core is drawn in Magic, checked for DRC and LVS, and simulated
 from its extraction in every row. A Python model of errors and noise (`bandgap/model.py`) predicts
 the output from block runs of the same circuit and is held to the transistors at every corner. The
@@ -24,7 +29,7 @@ is out of reach with this core's area (see Results).
      | bandgap_core    |--------------->| bandgap_amp  |   | bandgap_startup|
      | mirror legs,    |  tap_a -> inn  | OTA input,   |   | pulls gate low |
      | cascodes        |--------------->| then a PMOS  |   | until Q1 takes |
-     | Q1, Q2 (8)      |-- bias ------->| CS on vdd    |   | its share      |
+     | Q1 16, Q2 128   |-- bias ------->| CS on vdd    |   | its share      |
      | R1A, R1B split  |                +--------------+   |                |
      | R0 + trim       |-- sense ----------------------->|                |
      |                 |-- tap_a ----------------------->|                |
@@ -41,7 +46,7 @@ is out of reach with this core's area (see Results).
 Every cell also connects to vdd and vss. The top level `spice/dualrange_bandgap.spice` is
 hand-written SPICE. The five leaf cells are drawn xschem schematics in `xschem/`, placed in
 signal-flow order, with the reason for each size written beside the device. Repeated units are
-instance arrays (`Q2[7:0]`, `MMA[1:4]`) and series strips are arrays on bus nets (`R1ATG[1:40]` from
+instance arrays (`Q2[127:0]`, `MMA[1:4]`) and series strips are arrays on bus nets (`R1ATG[1:40]` from
 `a,r1atg[1:39]` to `r1atg[1:39],tap_a`), so every unit is its own instance in the netlist and keeps
 its own mismatch. `make netlists` writes `build/xschem/*.spice` with xschem in batch mode.
 
@@ -186,14 +191,14 @@ generators (the resistor and MOS PCells and the fixed pnp cell) by coordinates c
 wires them with no router. It takes every size from `build/layout/core_sizes.tcl`, which
 `tools/layout_sizes.py` reads from the core's netlisted schematic (`build/xschem/bandgap_core.spice`),
 so a change of a strip length or count in the schematic reaches the layout with the next `make`. The
-core measures 1,296 x 1,257 um (1.63 mm2), and `doc/layout.png` shows it.
+core measures 1,296 x 1,234 um (1.60 mm2), and `doc/layout.png` shows it.
 
 | Block | Place | Matching |
 |---|---|---|
 | R1A and R1B | top left, 1 mm strips | generic and high_po strips interleaved strip by strip, each kind in quads ABCD DCBA of the four halves over mirrored slots, so every half shares one centroid; with 15 high_po strips a half, the high_po centroids of a leg's two halves sit 0.2 (leg A) and 0.7 (leg B) of a strip pitch apart; a dummy generic strip at each end |
 | mirror row | top right, strips above the devices | units ABO ABO, the bias units and the sense half unit in the middle, then mirrored; each unit's degeneration strips stand above it; a dummy unit with dummy strips at each end, then the cascodes, their replica and the bias sink |
-| R0, trim and output string | bottom left | one row of equal 5.73 um high_po strips, each group spread evenly over the row, a dummy at each end |
-| pnp array | bottom right | 5 x 5, Q1 in the centre, the eight Q2 units around it and a ring of 16 dummies with every terminal on vss |
+| R0, R0F, trim and output string | bottom left | one row of 142 equal 5.73 x 88.04 um high_po strips, each group spread evenly over the row, a dummy at each end |
+| pnp array | bottom right | 14 x 14 kit cells at their own 6.44 um pitch: a 12 x 12 core of 3 x 3 blocks, each with one Q1 unit at its centre and eight Q2 units around it, so both share the array's centre and every Q1 unit has the same neighbours, and a ring of 52 dummies with every terminal on vss |
 
 Each block brings its nets out on horizontal metal2 tracks, reached by metal1 stubs from the strip
 ends and by metal3 drops from the devices. Metal3 risers join the tracks to metal4 buses between the
@@ -201,14 +206,22 @@ top and bottom rows. The bus of vss runs between those of a and b, and the track
 and of the taps are kept apart by the strings' own tracks, which cut the coupling between a and b from
 92 to 4 fF and between the taps from 111 to 1 fF against the first placement. Every port is labelled
 on metal in the top cell, every substrate tap and pnp collector is vss, and every n-well is tied to
-vdd through its guard ring. Shorted dummies are dropped by the LVS.
+vdd through its guard ring. Shorted dummies are dropped by the LVS. The sources of the mirror units
+of legs A and out carry net labels (da1 to da4, do1 to do4), so the slope bench can read the mirror
+ratio in the extraction.
 
 The analog configuration `signoff/bandgap_core.toml` holds the drawn core to zero DRC errors in the
 kit's KLayout deck and Magic's full rules, to an LVS match and to vref_1v0_extracted, simulated from
 the C-only extraction with the other cells as schematics (`benches/operating_core.sp`, which shares
 `benches/operating.inc` with the operating bench). Both models configurations simulate the core from
-the same extraction. The planted fault `tests/faults/dummy_pnp_on_s5.patch` joins a corner dummy's
-emitter to s5, and the run checks that the LVS then fails.
+the same extraction. The planted fault `tests/faults/dummy_pnp_on_a.patch` joins a corner dummy's
+emitter to a, a seventeenth Q1 unit, and the run checks that the LVS then fails.
+
+signoff's LVS takes a pnp count within 1 % of the schematic's as equal, so a dummy joined to s5 (129
+Q2 units drawn against 128) matches. This is listed in `signoff/pending` as a 'tool:' item. In its
+place, make counts the units of each emitter net in every extraction of the core against the
+schematic (`tools/pnp_count.py`) and fails on a difference, and `tests/test_pnp_count.py` applies
+`tests/faults/dummy_pnp_on_s5.patch` to a copy and checks that this count fails.
 
 Magic gives the resistor bodies no capacitance, and the res_generic_po model has none, while the
 res_high_po model carries its own. `tools/strip_caps.py` therefore adds to each generic strip its
@@ -245,24 +258,49 @@ because signoff replaces the definition of a listed cell with its own.
 | drift | command (`benches/drift_bench.py`): the same trim, then one start-up every 5 C from -40 to 125 C on both ranges, box method | tc_1v0_ppm, tc_0v6_ppm |
 | trim_curve | command (`benches/trim_curve.py`): one start-up at 27 C for each of the 32 codes on the 1.000 V range | step_min_mv, step_max_mv |
 | model | command (`benches/model_bench.py`): block runs of the pnps, the strips, R0 with its switches, the mirror and the amplifier, the model solved from them, and the whole reference started up at -40, 27 and 125 C on both ranges | error_mv, and the model's predictions (see Model) |
+| slope | command (`benches/slope_bench.py`): one start-up at the default code at -40, 0, 27, 75 and 125 C on the 1.000 V range, a quadratic fit, and the core's own terms read from its nodes at -40, 27 and 125 C | slope_ppm (the slope at 27 C in ppm/C of the value there), vref_27_mv, and V_BE1, V_BE2, dV_BE, the voltages across R0 and its fixed part, the full-node and tap offsets and the mirror ratio |
+| pnp | command (`benches/pnp_bench.py`): Q1's 16 and Q2's 128 units alone from the core's netlist, at the loop's PTAT current from -40 to 125 C | excess_m40_mv, excess_27_mv, excess_125_mv (dV_BE above V_T ln 8), vbe1_27_mv, vbe1_slope_mv_per_c, output_slope_ppm (the slope at 27 C that the pair alone gives at the output through the core's CTAT and PTAT gains) |
 
 The psrr, loop, startup and noise decks also write their curves into the run folder with `wrdata`
 (psrr.txt, loop.txt, startup.txt and noise.txt), the drift bench writes sweep_range0.txt and
 sweep_range1.txt, and the trim_curve bench trim_curve.txt. The noise deck sweeps the spectrum only
 after it has printed its figure at 1 kHz.
 
+Every bench drives the pins from one pin block, `benches/pins.inc`: the trim pins and the range pin
+through 1 kohm, the supply's 10 ohm, the 10 pF load and the vref window. The psrr, noise and loop
+benches reach their operating point through one include, `benches/optran.inc`. The operating bench
+switches the range while running, so it drives the range pin itself.
+
 The trim search (`bandgap/trim.py`) and the box-method drift (`bandgap/drift.py`) are product code
 with their own tests in `tests/`. A production tester runs them as `python3 -m bandgap.trim FILE`
-and `python3 -m bandgap.drift FILE` on measured values, as the datasheet's trim procedure describes. A bench must not pass a dead core. Every deck checks vref against
-the corner window where it takes its figure (widened by the trim range at another code and by five
-sigma of the mismatch limit on a mismatch sample) and prints a failing figure otherwise. Figures start
-from failing values. The .ac, .noise and loop benches reach their operating point by a transient
-start-up from zero (`optran`), which the sign-off tool notes as a transient fallback, integrated with
-gear: the trapezoidal rule left junction charge current in the pnps' base currents and doubled the
-noise figure at ff_hot. The corner window and the default trim code are set once, in
-`benches/pins.inc`. The command benches exit non-zero on a failed run, a missing or repeated point and
-a fallback to a transient operating point. `benches/drift_bench.py --code N` sweeps at a fixed code
-instead of the trimmed one.
+and `python3 -m bandgap.drift FILE` on measured values, as the datasheet's trim procedure describes.
+The slope bench's quadratic fit (`slope_at` in `bandgap/drift.py`) is product code too, tested in
+the same way, and the model fits its slopes with it.
+
+A bench must not pass a dead core. Every bench checks vref against the corner window where it takes
+its figure (widened by the trim range at another code and by five sigma of the mismatch limit on a
+mismatch sample) and prints a failing figure otherwise. The window is written once, in
+`benches/pins.inc`, as fractions of the target, and the command benches read it there through
+`bandgap/ngspice.py`. Because the trim scales both ranges alike, the 0.600 V range may move by 36 mV
+at another code where the 1.000 V range moves by 60 mV. A command bench tells a mismatch sample by
+the mismatch switch in the header that signoff hands it. Figures start from failing values.
+
+The .ac, .noise and loop benches reach their operating point through `optran`, which the sign-off
+tool notes as a transient fallback: Newton iteration with no gmin or source stepping, then a
+transient start-up on a supply step, integrated with gear, because the trapezoidal rule left
+junction charge current in the pnps' base currents and doubled the noise figure at ff_hot. The loop
+bench switches from voltage to current injection by the probe sources' ac values alone, so both
+runs share that operating point. The command benches exit non-zero on a failed run, a missing or
+repeated point and a fallback to a transient operating point. `benches/drift_bench.py --code N`
+sweeps at a fixed code instead of the trimmed one.
+
+The point that optran reaches depends slightly on the order of the netlist's lines. Reordering
+three resistor lines of the decks, with the same devices, moved psrr at tt by up to 1.0 dB and the
+noise figure by up to 5.5 % on the schematic, and electrically equal range drivers moved the phase margin at
+tt between 73.4 and 81.0 degrees on the schematic before the loop bench took both injections at one
+point. A Newton operating point after a reset did not depend on the order on the schematic, but its
+gmin stepping fails on the extracted core, so the benches keep optran. These figures therefore carry
+that much uncertainty.
 
 One test case is a listed miss: `test_parabola_file` in `tests/test_drift.py` is marked as an
 expected failure, because a parabola centred on 42.5 C and sampled every 5 C has two equal adjacent
@@ -271,9 +309,12 @@ checked exactly.
 
 Two circuit faults are planted by the sign-off run, each as a patch on a copy, and vref_1v0_typical
 must fail with each: `tests/faults/swapped_inputs.patch` swaps the amplifier's inputs, and
-`tests/faults/seven_q2_units.patch` turns one Q2 unit into a dummy in both the schematic and the
-layout, so the core's LVS still matches while dV_BE falls by V_T ln(8/7). The layout fault
-`tests/faults/dummy_pnp_on_s5.patch` must fail the LVS of `signoff/bandgap_core.toml`.
+`tests/faults/q2_rows_on_vss.patch` draws the dummy ring two rows deep at the top and bottom of the
+pnp array, so 24 Q2 units have their emitters on vss, and the schematic draws 104 Q2 units to match.
+The core's LVS still matches while dV_BE falls by V_T ln(128/104), and the output at tt reads
+947.4 mV (`signoff sim signoff/bandgap.toml operating --corner tt --samples 0` on a patched copy).
+The layout fault `tests/faults/dummy_pnp_on_a.patch` must fail the LVS of
+`signoff/bandgap_core.toml`.
 
 ## Checks run outside CI
 
@@ -302,10 +343,40 @@ layout, so the core's LVS still matches while dV_BE falls by V_T ln(8/7). The la
   of V_SD, in weak inversion.
 - `python3 tools/sensitivity.py` on the first circuit and on the present one, in
   `doc/sensitivity.rst`.
-- The model bench at tt on a copy with `tests/faults/seven_q2_units.patch` applied (`signoff sim
-  signoff/bandgap.toml model --corner tt --samples 0`, extracted core, one cascode a leg): dV_BE
-  fell to 2.86 mV below V_T ln 8 (0.64 mV above it without the fault), the untrimmed output read
-  969 mV, so the bench printed its failing error_mv, and the model's trim code moved from 16 to 25.
+- The model bench at tt on a copy with `tests/faults/q2_rows_on_vss.patch` applied (`signoff sim
+  signoff/bandgap.toml model --corner tt --samples 0`, extracted core): the bench
+  stopped at its mirror block, whose sweep needed gmin stepping at the faulted loop's voltages, so it
+  printed no figure and the run failed. The pnp bench on the same copy, the block run of the
+  model's pnp terms, put the output that the array gives through the core's gains at 944.2 mV and
+  its slope at -187.9 ppm/C, against 997.9 mV and -0.9 ppm/C without the fault, because the core's
+  PTAT gain was set for a ratio of eight.
+- The pnp array's design, on the schematic at tt with the operating and drift benches (drift after
+  the trim search): with only the array grown to 16 and 128 units, 944.4 mV at code 16, trimmed to
+  code 31 with 26.7 ppm/C; with nine R0 strips, 95 string units and 88.5 um strips, 1010.6 mV, code 13,
+  25.7 ppm/C; with 88.04 um strips, 1008.2 mV, code 14, 11.3 ppm/C; with R0F of seven strips in
+  parallel added (the design), 1000.5 mV, code 16, 13.1 ppm/C; with six, 999.3 mV, code 16,
+  15.8 ppm/C. The failure notes give the reasons.
+- The drift bench on the schematic before the array was drawn: 12.6 ppm/C at ss_cold and 24.4 at
+  ff_hot (the former circuit on the schematic: 14.2 and 18.7), and at the crossings 16.9 at ss with
+  res low, 8.8 at ff with res high and 21.2 at ff, 125 C, 1.62 V. The array moves the slope at
+  ss_cold down and at ff_hot up against tt, from 1.2 and 24.3 ppm/C of quadratic slope at 27 C
+  around -1.6 at tt (the former circuit: 13.0 and 21.5 around -2.2).
+- The amplifier's operating point after start-up on the extracted core with the taps 36 mV lower
+  (DR12): the tail has 0.289 V of V_SD at ss_cold (0.262 V before the array), the taps sit at
+  0.373 V at ss_cold and 0.199 V at ff_hot, and at ff_hot the pair's drains sit 0.108 V below its
+  sources, about three thermal voltages, in weak inversion. The phase margin, PSRR and start-up rows
+  hold at ff_hot.
+- The pnp bench on the 30 samples with the pnps' Is mismatch switched off (`--without
+  sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is`, schematic): output_slope_ppm spread by 0.25 ppm/C
+  sigma, against 2.51 with it on.
+- 400 single pnp units of one mismatch sample at 66 nA and 27 C: V_BE spread by 53.1 uV sigma from
+  the Is draws alone and 38.4 uV from the beta draws alone, against 55.9 and 39.8 uV in the model.
+  ngspice draws a new number wherever the kit's model uses its mismatch parameter, so Is and xti, and
+  beta, the non-ideal base current and the Early voltage, each get their own draw, and the model
+  takes them so.
+- The LVS of the drawn core with a corner dummy joined to s5 (`signoff run
+  signoff/bandgap_core.toml` on a patched copy): '572 devices and 15 ports match', although the
+  extraction holds 129 pnps on s5.
 - The drift bench at the five process combinations while the generic share and the centring were
   chosen, in `doc/core.rst`.
 

@@ -19,7 +19,7 @@ cancels most of the bow of V_BE and keeps the trimmed drift under 30 ppm/°C.
      | bandgap_core    |--------------->| bandgap_amp  |   | bandgap_startup|
      | mirror legs,    |  tap_a -> inn  | OTA input,   |   | pulls gate low |
      | cascodes        |--------------->| then a PMOS  |   | until Q1 takes |
-     | Q1, Q2 (8)      |-- bias ------->| CS on vdd    |   | its share      |
+     | Q1 16, Q2 128   |-- bias ------->| CS on vdd    |   | its share      |
      | R1A, R1B split  |                +--------------+   |                |
      | R0 + trim       |-- sense ----------------------->|                |
      |                 |-- tap_a ----------------------->|                |
