@@ -65,9 +65,9 @@ low for a stretch row. Where the run is not built yet, the table says so.
    * - DR7
      - A model with V_T ln 8 and without the output leg's channel-length modulation misses by 4 to 5 mV.
      - medium
-     - The model takes dV_BE from a block run of Q1 against the eight Q2 units at the loop's current,
-       and the output leg's ratio from the mirror block with its drains at the loop's voltages. At 27 C
-       dV_BE exceeds V_T ln 8 by 0.62 to 0.67 mV over the three corners.
+     - The model takes dV_BE from a block run of Q1's 16 units against the 128 Q2 units at the
+       loop's current, and the output leg's ratio from the mirror block with its drains at the loop's
+       voltages. At 27 C dV_BE exceeds V_T ln 8 by 0.77 to 1.01 mV over the three corners.
      - model_agreement at every corner, with the model bench's delta_vbe_excess_mv and ratio_out; the
        planted fault of seven Q2 units moves delta_vbe_excess_mv to -2.86 mV and fails
        vref_1v0_typical.
@@ -164,5 +164,6 @@ low for a stretch row. Where the run is not built yet, the table says so.
        string are centred again for the lower V_BE; the model takes each drawn term of the kit's pnp
        mismatch per unit.
      - The slope bench on the 30 samples with the row slope_spread (at most 5 ppm/C sigma):
-       SLOPE_FIGURE. The pnp bench on the 30 samples with the row pnp_slope_spread (at most
-       4 ppm/C sigma): PNP_FIGURE. Both in the sign-off run.
+       4.62 ppm/C sigma, correlation with the value at 27 C 0.02. The pnp bench on the 30 samples
+       with the row pnp_slope_spread (at most 4 ppm/C sigma): 2.51 ppm/C sigma. Both in the
+       sign-off run.

@@ -67,10 +67,13 @@ segment k is 16 / 2^k unit strips in parallel, 2^k
 LSB of 316 ohm. R0, the trim and the string use one
 strip, so the PTAT and CTAT gains are ratios of
 neighbours.} 1450 880 0 0 0.2 0.2 {layer=8}
-T {Q2: 128 units, each its own instance. The kit draws
-one Is and xti number a unit, which turns V_BE about
-30 C, so the slope spread falls with the count: pairs
-alone give 8.4 ppm/C sigma at 1:8 and 2.6 at 16:128.} 1450 1110 0 0 0.2 0.2 {layer=8}
+T {Q2: 128 units, each its own instance. The kit's Is
+and xti mismatch turns each unit's V_BE over
+temperature, a slope no trim at 27 C removes. 16:128
+leaves the pnps 2.5 ppm/C sigma of output slope
+against 9.5 at 1:8 and a budget of 4; 8:64 would
+leave about 3.5. At 8 nA a unit dV_BE exceeds
+V_T ln 8 by 0.86, 0.89, 1.05 mV at -40, 27, 125 C.} 1450 1110 0 0 0.2 0.2 {layer=8}
 T {Q1: 16 units in common
 centroid with Q2 and a ring
 of dummies.} 150 1150 0 0 0.2 0.2 {layer=8}

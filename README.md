@@ -2,7 +2,7 @@
 
 A curvature-corrected, current-mode (Banba) bandgap reference in SKY130 for an automotive
 sensor-interface chip. It delivers a trimmed 1.000 V or 0.600 V on one unbuffered pin, chosen by the
-`range` pin, from a 1.62 to 1.98 V supply over -40 to 125 C, and draws about 11 uA.
+`range` pin, from a 1.62 to 1.98 V supply over -40 to 125 C, and draws about 11.3 uA.
 
 Each CTAT resistor is a res_high_po strip in parallel with a res_generic_po strip. The generic poly has
 the larger temperature coefficient, so the CTAT gain falls with temperature and its product with V_BE
@@ -64,7 +64,7 @@ strips were renamed. This comparison is not repeated in CI.
 | vss | ground | substrate and pnp collectors |
 | vref | output | 1.000 V with range low, 0.600 V with range high; unbuffered, for a 10 pF load with no DC load |
 | range | input | selects the 0.600 V tap when high |
-| trim4..trim0 | input | binary trim of the PTAT resistor, 3.3 mV a step on average at the 1.000 V range. The default code is 10000 (16), the one nearest 1.000 V untrimmed at tt: code 00000 gives 48 mV less and code 11111 55 mV more (trim_curve bench at tt, extracted core) |
+| trim4..trim0 | input | binary trim of the PTAT resistor, 3.3 mV a step on average at the 1.000 V range. The default code is 10000 (16), the one nearest 1.000 V untrimmed at tt: code 00000 gives 48 mV less and code 11111 54 mV more (trim_curve bench at tt, extracted core) |
 
 The pins are static CMOS levels. The benches drive each through 1 kohm from the supply node or ground,
 so a high pin carries the supply ripple.
@@ -82,77 +82,115 @@ models. Where a row has both ranges, the figures are given as 1.000 V range / 0.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| vref_1v0_typical | 990 to 1010 mV | 999.4 | | | met |
-| vref_0v6_typical | 594 to 606 mV | 599.7 | | | met |
-| vref_1v0_corners | 970 to 1030 mV | 999.4 | 996.2 | 995.3 | met |
-| vref_0v6_corners | 582 to 618 mV | 599.7 | 597.7 | 597.2 | met |
-| drift_1v0 | at most 30 ppm/C | 16.1 | 14.2 | 18.7 | met |
-| drift_0v6 | at most 30 ppm/C | 16.1 | 14.2 | 18.7 | met |
-| drift_1v0_typical_stretch | at most 12 ppm/C | 16.1 | | | missed (stretch) |
-| drift_0v6_typical_stretch | at most 12 ppm/C | 16.1 | | | missed (stretch) |
-| sigma_1v0 | at most 15 mV | 2.53 (30 samples) | | | met |
-| trimmed_1v0 | -2.5 to 2.5 mV | -1.63 to 1.72 (30 samples) | | | met |
-| trimmed_0v6 | -2.5 to 2.5 mV | -0.97 to 1.08 (30 samples) | | | met |
-| supply_current | at most 18 uA | 11.25 | | | met |
-| psrr_1khz | at least 45 dB | 58.0 / 62.5 | 49.6 / 54.0 | 58.8 / 63.2 | met |
-| phase_margin | at least 50 deg | 65.3 / 65.2 | 72.0 / 72.0 | 57.8 / 57.8 | met |
-| startup (10 us ramp; 1 ms ramp settles before its end) | at most 200 us | 92.9 / 88.0 | 158.9 / 154.5 | 69.8 / 70.4 | met |
-| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.33 / 1.41 | 2.25 / 1.35 | 2.46 / 1.50 | missed (stretch) |
-| model_agreement | at most 1.5 mV | 0.053 | 0.044 | 0.070 | met |
+| vref_1v0_typical | 990 to 1010 mV | 1000.5 | | | met |
+| vref_0v6_typical | 594 to 606 mV | 600.3 | | | met |
+| vref_1v0_corners | 970 to 1030 mV | 1000.5 | 998.2 | 997.4 | met |
+| vref_0v6_corners | 582 to 618 mV | 600.3 | 598.9 | 598.4 | met |
+| drift_1v0 | at most 30 ppm/C | 13.0 | 12.6 | 24.5 | met |
+| drift_0v6 | at most 30 ppm/C | 13.1 | 12.7 | 24.4 | met |
+| drift_1v0_typical_stretch | at most 12 ppm/C | 13.0 | | | missed (stretch) |
+| drift_0v6_typical_stretch | at most 12 ppm/C | 13.1 | | | missed (stretch) |
+| sigma_1v0 | at most 15 mV | 2.67 (30 samples) | | | met |
+| trimmed_1v0 | -2.5 to 2.5 mV | -1.69 to 1.62 (30 samples) | | | met |
+| trimmed_0v6 | -2.5 to 2.5 mV | -1.01 to 0.93 (30 samples) | | | met |
+| supply_current | at most 18 uA | 11.32 | | | met |
+| psrr_1khz | at least 45 dB | 57.3 / 61.8 | 48.4 / 52.8 | 57.7 / 62.1 | met |
+| phase_margin | at least 50 deg | 80.6 / 80.5 | 88.0 / 82.7 | 81.1 / 84.2 | met |
+| startup (10 us ramp; 1 ms ramp settles before its end) | at most 200 us | 89.6 / 84.8 | 155.5 / 152.1 | 74.8 / 71.3 | met |
+| noise_1khz_stretch | at most 1.0 uV/rtHz | 2.38 / 1.42 | 2.27 / 1.37 | 2.62 / 1.73 | missed (stretch) |
+| model_agreement | at most 1.5 mV | 0.063 | 0.066 | 0.062 | met |
 
 The drawn core on its own (`signoff/bandgap_core.toml`, kind analog) has zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, matches its schematic in LVS, and gives vref_1v0_extracted of
-999.4 mV at tt, 996.2 mV at ss_cold and 995.3 mV at ff_hot (970 to 1030 mV), SIGNOFF PASS. The
+1000.5 mV at tt, 998.2 mV at ss_cold and 997.4 mV at ff_hot (970 to 1030 mV), SIGNOFF PASS. The
 crossings configuration (`signoff/bandgap_crossings.toml`) is SIGNOFF PASS, and the models
 configuration SIGNOFF OPEN with the one row below.
+
+The phase margin rose from 57.8 to 81.1 degrees at ff_hot and from 65.3 to 80.6 at tt against the
+former one-and-eight-unit core (both sign-off runs, extracted core). The loop gain fell by about
+2 dB: on the schematic at tt, with the present loop bench on both cores, it reads 28.7 dB at 1 kHz
+against 30.7 dB, and crosses at 45 kHz against 61 kHz. R0 is 11 % lower than before, which by itself
+lowers the gain from the mirror gate to the difference of the taps by about 1 dB (an estimate from
+the loop's equations, not a run). The phase falls from -88 to -170 degrees between 10 and 100 kHz,
+so the lower crossing gains most of the margin. The
+loop bench also takes both of its injections at one operating point now (see Benches), which moved
+the margin by 0.4 to 1.5 degrees at the three corners.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 97.6 us worst | met |
-| psrr_1khz_code31 (all trim switches on, both ranges) | at least 45 dB | 51.8 / 56.2 at tt, 46.3 / 50.7 at ss_cold, 52.3 / 56.8 at ff_hot | met |
-| phase_margin_mismatch (30 samples at tt, both ranges) | at least 50 deg | 64.5 worst | met |
-| phase_margin_strips (loop bench on the core with the generic strips' capacitance) | at least 50 deg | 72.2 / 72.1 at tt, 72.3 / 72.3 at ss_cold, 68.9 / 68.3 at ff_hot | met |
-| trim_step (largest step between adjacent codes, 27 C, 1.000 V range) | at most 5.0 mV | 4.03 at tt, 4.02 at ss_cold, 4.03 at ff_hot | met |
-| trim_monotonic (smallest step between adjacent codes) | at least 0.5 mV | 2.67 at tt, 2.65 at ss_cold, 2.67 at ff_hot | met |
-| drift_1v0_crossed, drift_0v6_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 16.9 and 15.0 | met |
-| psrr_1khz_low_supply (ff, res low, 1.62 V, 125 C) | at least 45 dB | 52.0 / 56.4 | met |
-| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 10.6 to 35.8, 2 samples over | out of reach, pending |
+| slope_spread (slope at 27 C before trim, default code, 30 samples at tt) | at most 5 ppm/C sigma | 4.62 (mean -0.04, correlation with vref at 27 C 0.02) | met |
+| pnp_slope_spread (the pnp array alone through the core's gains, 30 samples at tt) | at most 4 ppm/C sigma | 2.51 | met |
+| startup_mismatch (30 samples at tt, both ramps and ranges) | at most 200 us | 93.3 us worst | met |
+| psrr_1khz_code31 (all trim switches on, both ranges) | at least 45 dB | 52.1 / 56.4 at tt, 46.5 / 50.9 at ss_cold, 51.5 / 55.7 at ff_hot | met |
+| phase_margin_mismatch (30 samples at tt, both ranges) | at least 50 deg | 75.9 worst | met |
+| phase_margin_strips (loop bench on the core with the generic strips' capacitance) | at least 50 deg | 79.4 / 81.7 at tt, 80.7 / 79.8 at ss_cold, 86.9 / 88.0 at ff_hot | met |
+| trim_step (largest step between adjacent codes, 27 C, 1.000 V range) | at most 5.0 mV | 3.90 at tt, 3.91 at ss_cold, 3.90 at ff_hot | met |
+| trim_monotonic (smallest step between adjacent codes) | at least 0.5 mV | 2.69 at tt, 2.67 at ss_cold, 2.69 at ff_hot | met |
+| drift_1v0_crossed, drift_0v6_crossed (ss with res low, ff with res high) | at most 30 ppm/C | 16.9 and 8.8 | met |
+| psrr_1khz_low_supply (ff, res low, 1.62 V, 125 C) | at least 45 dB | 50.9 / 55.4 | met |
+| drift_1v0_mismatch (30 samples at tt) | at most 30 ppm/C | 8.9 to 32.2 (mean 15.9), 1 sample over | out of reach, pending |
 
-The mismatch row is open, and is recorded as out of reach after three attempts (first circuit,
-redrawn core, matched amplifier) whose notes it names. A flat error of the untrimmed output turns into
-slope under the one-point PTAT trim, and the CTAT-shaped mismatch of R1's halves does so twice over.
-The model below splits the spread into these parts, `doc/core.rst` gives the trade against the
-process combinations, and `doc/sensitivity.rst` the contributors. `signoff/pending`, which `make
-check` prints, lists it with the one 'tool:' item (signoff does not take the project's strip
-capacitance netlist as the core's extraction, and phase_margin_strips stands in).
+The slope bench shows what the pnp array was built for. Over the 30 samples the slope at 27 C before
+trim spreads by 4.62 ppm/C sigma (10.6 with one and eight units, in the same kind of sweep at a fixed
+code before the array was grown), and it does not follow the value at 27 C, so no trim at 27 C could
+remove it. The pnps' own share is 2.51 ppm/C sigma. `make model-table` lists the five samples of
+largest slope with V_BE1, dV_BE, the voltages across R0 and between the full nodes, the tap offset
+and the mirror ratio, each read from the circuit's own nodes at -40, 27 and 125 C.
+
+The mismatch row is open, and is recorded as out of reach after four attempts (first circuit,
+redrawn core, matched amplifier, pnp array) whose notes it names. With the pnps' slope cut, what
+remains is the one-point PTAT trim, which turns a flat error of the untrimmed output into slope, and
+the CTAT-shaped mismatch of R1's halves twice over. The six largest boxes all slope negative after
+the trim, on the side of the tt centring, which sits below the box's best slope so that ff_hot holds
+30 ppm/C. The model below splits the spread into these parts, `doc/core.rst` gives the trade against
+the process combinations, and `doc/sensitivity.rst` the contributors. `signoff/pending`, which `make
+check` prints, lists it with two 'tool:' items: signoff does not take the project's strip
+capacitance netlist as the core's extraction, where phase_margin_strips stands in, and its LVS takes
+a pnp count within 1 % as equal, where the project's pnp count stands in (see Layout).
 
 ### Model
 
 The model bench runs at every corner in the same sign-off run. Its predictions stand beside the
 transistors' figures of that run below, as `make model-table` prints them. The untrimmed output is
 compared at -40, 27 and 125 C on both ranges inside the bench (the row model_agreement). The spread,
-its split and the drift under mismatch are predicted from the kit's mismatch coefficients at tt.
+its split, the slope before trim and the drift under mismatch are predicted from the kit's mismatch
+coefficients at tt over 4,000 draws.
 
 | Quantity | Corner | Model | Transistors |
 |---|---|---|---|
-| dV_BE above V_T ln 8 at 27 C (mV) | tt / ss_cold / ff_hot | 0.64 / 0.67 / 0.62 | |
-| Amplifier offset at the taps (uV) | tt / ss_cold / ff_hot | 117 / 86 / 206 | |
-| Trim step at the default code, 27 C (mV) | tt / ss_cold / ff_hot | 3.31 / 3.28 / 3.32 | 3.28 / 3.25 / 3.29 (trim_curve) |
-| Trim code | tt / ss_cold / ff_hot | 16 / 17 / 17 | 16 / 17 / 17 (drift bench) |
-| Drift after trim, both ranges (ppm/C) | tt / ss_cold / ff_hot | 16.0 / 14.3 / 19.0 | 16.1 / 14.2 / 18.7 |
-| Noise at 1 kHz, 1.000 V range (uV/rtHz) | tt / ss_cold / ff_hot | 2.37 / 2.29 / 2.50 | 2.33 / 2.25 / 2.46 |
-| Noise at 1 kHz, 0.600 V range (uV/rtHz) | tt / ss_cold / ff_hot | 1.42 / 1.37 / 1.50 | 1.41 / 1.35 / 1.50 |
-| Spread before trim, sigma (mV) | tt | 3.01 | 2.53 (30 samples) |
-| Flat, CTAT-shaped and PTAT-shaped parts, sigma (mV) | tt | 2.41, 1.23, 0.39 | |
-| Slope after trim that each part leaves, sigma (ppm/C) | tt | 8.0, 7.5, 0 | |
-| Drift after trim under mismatch, mean (ppm/C) | tt | 17.8 (4000 draws) | 17.5 (30 samples) |
-| Parts above 30 ppm/C after trim | tt | 3.4 % | 2 of 30 |
+| dV_BE above V_T ln 8 at 27 C (mV) | tt / ss_cold / ff_hot | 0.89 / 1.01 / 0.77 | |
+| Amplifier offset at the taps (uV) | tt / ss_cold / ff_hot | 112 / 82 / 229 | |
+| Trim step at the default code, 27 C (mV) | tt / ss_cold / ff_hot | 3.27 / 3.24 / 3.27 | 3.23 / 3.21 / 3.24 (trim_curve) |
+| Trim code | tt / ss_cold / ff_hot | 16 / 16 / 17 | 16 / 16 / 17 (drift bench) |
+| Drift after trim, 1.000 V range (ppm/C) | tt / ss_cold / ff_hot | 12.7 / 12.5 / 24.4 | 13.0 / 12.6 / 24.5 |
+| Noise at 1 kHz, 1.000 V range (uV/rtHz) | tt / ss_cold / ff_hot | 2.32 / 2.24 / 2.52 | 2.38 / 2.27 / 2.62 |
+| Noise at 1 kHz, 0.600 V range (uV/rtHz) | tt / ss_cold / ff_hot | 1.39 / 1.34 / 1.51 | 1.42 / 1.37 / 1.73 |
+| Spread before trim, sigma (mV) | tt | 3.12 | 2.67 (30 samples) |
+| Flat, CTAT-shaped, PTAT-shaped and pnp parts, sigma (mV) | tt | 2.24, 1.32, 0.51, 0.19 | |
+| Slope after trim that each part leaves, sigma (ppm/C) | tt | 7.4, 8.9, 0, 2.8 | |
+| Slope at 27 C before trim, default code, nominal (ppm/C) | tt | 0.12 | -0.17 (slope bench without mismatch, outside the sign-off run) |
+| Slope at 27 C before trim, sigma (ppm/C) | tt | 4.78 | 4.62 (30 samples) |
+| Slope at 27 C before trim from the pnps alone, sigma (ppm/C) | tt | 2.60 (Is and xti 2.59, beta 0.29) | 2.51 (pnp bench, 30 samples) |
+| Drift after trim under mismatch, mean (ppm/C) | tt | 17.3 | 15.9 (30 samples) |
+| Parts above 30 ppm/C after trim | tt | 6.2 % | 1 of 30 |
 
+The model takes the kit's pnp mismatch per unit as ngspice evaluates it: each place where the kit's
+model card uses its mismatch parameter gets its own draw, so the saturation current and its
+exponent, and the forward beta, the non-ideal base current and the Early voltage, are each drawn
+apart. If the draws were shared as the card reads, the pnps' share would be 3.07 ppm/C instead of
+2.60. The kit gives no mismatch coefficient for the pnp's NF, NE, EG, XTB, TNF1, TNF2, IKF, RE and
+RB, nor for the threshold of the amplifier's nfet_03v3_nvt follower, so the model leaves them out.
 The noise is an estimate from `.noise` of the blocks (amplifier, mirror legs, pnps) and the strips'
 thermal noise through the loop's DC gains. `doc/model.rst` gives the equations and what the model
 leaves out.
+
+The pnp bench at tt without mismatch (`signoff sim signoff/bandgap.toml pnp --corner tt --samples 0`,
+extracted core, outside the sign-off run, since its row runs on the samples) gives dV_BE above
+V_T ln 8 of 0.856, 0.889 and 1.051 mV at -40, 27 and 125 C at the loop's PTAT current of 1.05 uA,
+V_BE1 of 608.4 mV at 27 C falling by 2.08 mV/C, and -0.87 ppm/C of output slope at 27 C from the
+array alone.
 
 The datasheet's curves in `doc/` (drift, trim, psrr, loop, startup, noise and layout) are drawn by
 `tools/plot_datasheet.py` from the curves that the benches write into their run folders of the same
@@ -168,11 +206,11 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics with xschem, draws and extracts the core, and prints VREF on both ranges at typical |
-| `make layout` | draws the core with Magic into `build/layout/bandgap_core.gds`, extracts it and adds the generic strips' capacitance |
+| `make layout` | draws the core with Magic into `build/layout/bandgap_core.gds`, extracts it, counts its pnp units against the schematic and adds the generic strips' capacitance |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `signoff sim signoff/bandgap.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make crossings` | runs the shortest case of every bench at the crossings (ss and -40 C at 1.98 V, ff and 125 C at 1.62 V, ss with res low, ff with res high) and the untrimmed drift at codes 0 and 31 at ss_cold, outside CI |
-| `make model-table` | prints the model's predictions beside the transistors' figures of the last sign-off run (part of `make check`) |
+| `make model-table` | prints the model's predictions beside the transistors' figures of the last sign-off run, and the slope over the samples with the terms of the five samples of largest slope (part of `make check`) |
 | `make plots` | draws the datasheet's curves from the last sign-off run (`PLOT_RUN=FOLDER` for another out folder) and the layout picture |
 | `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
 
@@ -341,8 +379,9 @@ The layout fault `tests/faults/dummy_pnp_on_a.patch` must fail the LVS of
   59.4, 51.8 and 59.8 dB with the wells on the common source.
 - The amplifier's tail at ss, 1.62 V, -40 C in an operating point of the whole circuit (DR12): 0.262 V
   of V_SD, in weak inversion.
-- `python3 tools/sensitivity.py` on the first circuit and on the present one, in
-  `doc/sensitivity.rst`.
+- `python3 tools/sensitivity.py` on the first circuit and on the circuit before the pnp array, in
+  `doc/sensitivity.rst`. It was not run on the array, and it still takes the kit's coefficients as
+  typed-in figures and the pnps' Is mismatch alone.
 - The model bench at tt on a copy with `tests/faults/q2_rows_on_vss.patch` applied (`signoff sim
   signoff/bandgap.toml model --corner tt --samples 0`, extracted core): the bench
   stopped at its mirror block, whose sweep needed gmin stepping at the faulted loop's voltages, so it
@@ -366,6 +405,10 @@ The layout fault `tests/faults/dummy_pnp_on_a.patch` must fail the LVS of
   0.373 V at ss_cold and 0.199 V at ff_hot, and at ff_hot the pair's drains sit 0.108 V below its
   sources, about three thermal voltages, in weak inversion. The phase margin, PSRR and start-up rows
   hold at ff_hot.
+- The start-up's release with the taps 36 mV lower, after a 10 us ramp on the extracted core: the
+  kick that pulls the mirror gate fell below 0.3 V for good at 83.6 us at tt, 158.8 us at ss_cold and
+  39.2 us at ff_hot, with node A at 607, 745 and 379 mV against final values of 609, 746 and
+  398 mV, so the start-up lets go only once Q1 carries its share at every corner.
 - The pnp bench on the 30 samples with the pnps' Is mismatch switched off (`--without
   sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is`, schematic): output_slope_ppm spread by 0.25 ppm/C
   sigma, against 2.51 with it on.
@@ -383,8 +426,8 @@ The layout fault `tests/faults/dummy_pnp_on_a.patch` must fail the LVS of
 ## Design notes
 
 `doc/model.rst` gives the model's equations, the block run behind each term and what the model
-leaves out. `doc/core.rst` gives the core's strip widths, the generic share of 0.25, the centring of the tt slope
-and the drift runs behind them. `doc/sensitivity.rst` names the contributors to the untrimmed spread
+leaves out. `doc/core.rst` gives the core's strip widths, the pnp array and its unit count, the
+generic share of 0.25, the centring of the tt slope and the drift runs behind them. `doc/sensitivity.rst` names the contributors to the untrimmed spread
 and their shape. The amplifier's pair is pfet_01v8 at 6,400 um2 a side with its n-wells on the
 common source, 0.10 mV sigma at the taps; its loads and mirror add 0.41 of that.
 
