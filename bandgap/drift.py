@@ -50,6 +50,19 @@ def read_sweep(path):
     return np.array(temps, dtype=float), np.array(volts, dtype=float)
 
 
+def _curve(temps_c, volts):
+    """Return the temperatures and voltages as arrays of one curve of at least 3 points."""
+    temps = np.asarray(temps_c, dtype=float)
+    values = np.asarray(volts, dtype=float)
+    if temps.ndim != 1 or values.ndim != 1:
+        raise SweepError("temperatures and voltages must be one-dimensional")
+    if temps.size != values.size:
+        raise SweepError(f"{temps.size} temperatures but {values.size} voltages")
+    if temps.size < 3:
+        raise SweepError(f"only {temps.size} points, at least 3 are needed")
+    return temps, values
+
+
 def box_drift_ppm(temps_c, volts, t_min=-40.0, t_max=125.0, t_ref=27.0, max_step=5.0):
     """Return the box-method temperature coefficient in ppm/°C.
 
@@ -60,16 +73,8 @@ def box_drift_ppm(temps_c, volts, t_min=-40.0, t_max=125.0, t_ref=27.0, max_step
     sweep that fails any of these checks, has a repeated voltage between
     adjacent points, or gives a Vref that is not positive.
     """
-    temps = np.asarray(temps_c, dtype=float)
-    values = np.asarray(volts, dtype=float)
-
     # Check shape and values
-    if temps.ndim != 1 or values.ndim != 1:
-        raise SweepError("temperatures and voltages must be one-dimensional")
-    if temps.size != values.size:
-        raise SweepError(f"{temps.size} temperatures but {values.size} voltages")
-    if temps.size < 3:
-        raise SweepError(f"only {temps.size} points, at least 3 are needed")
+    temps, values = _curve(temps_c, volts)
     if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
         raise SweepError("sweep contains a non-finite value")
     if not t_min < t_max:
@@ -126,21 +131,13 @@ def slope_at(temps_c, volts, at=27.0):
     distinct temperatures around `at` are needed, every value must be finite
     and the fitted value at `at` positive. SweepError is raised otherwise.
     """
-    temps = np.asarray(temps_c, dtype=float)
-    values = np.asarray(volts, dtype=float)
-
     # Check shape and values
-    if temps.ndim != 1 or values.ndim != 1:
-        raise SweepError("temperatures and voltages must be one-dimensional")
-    if temps.size != values.size:
-        raise SweepError(f"{temps.size} temperatures but {values.size} voltages")
+    temps, values = _curve(temps_c, volts)
     if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values)) and math.isfinite(at)):
         raise SweepError("points contain a non-finite value")
     distinct = np.unique(temps)
     if distinct.size != temps.size:
         raise SweepError(f"temperatures repeat: {sorted(temps.tolist())}")
-    if temps.size < 3:
-        raise SweepError(f"only {temps.size} points, at least 3 are needed")
     if not distinct[0] <= at <= distinct[-1]:
         raise SweepError(f"{at:g} °C lies outside the points, {distinct[0]:g} to {distinct[-1]:g} °C")
 

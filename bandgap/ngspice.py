@@ -97,8 +97,11 @@ vsupply source 0 pwl(0 0 10u {{vdd}})
 """
 
 
-def startup_points(temperatures):
-    """Return control lines that start the reference up at each temperature."""
+def startup_points(temperatures, after=()):
+    """Return control lines that start the reference up at each temperature.
+
+    The lines in after run at each point once vref is printed.
+    """
     lines = ['set numdgt=12']
     for temperature in temperatures:
         lines += [f'option temp={temperature:g}',
@@ -106,6 +109,7 @@ def startup_points(temperatures):
                   'let vref_end = v(vref)[length(v(vref)) - 1]',
                   f'echo "point {temperature:g}"',
                   'print vref_end',
+                  *after,
                   'destroy all']
     return '\n'.join(lines)
 

@@ -69,19 +69,12 @@ def reachable_terms(netlist):
 
 def control(terms):
     """Return control lines that start the reference up at each temperature and print its terms."""
-    lines = ['set numdgt=12']
-    for temperature in TEMPERATURES:
-        lines += [f'option temp={temperature:g}',
-                  'tran 0.5u 300u',
-                  'let vref_end = v(vref)[length(v(vref)) - 1]',
-                  f'echo "point {temperature:g}"',
-                  'print vref_end']
-        for name, expression, _ in terms:
-            lines += [f'let {name}_trace = {expression}',
-                      f'let {name}_end = {name}_trace[length({name}_trace) - 1]',
-                      f'print {name}_end']
-        lines.append('destroy all')
-    return '\n'.join(lines)
+    after = []
+    for name, expression, _ in terms:
+        after += [f'let {name}_trace = {expression}',
+                  f'let {name}_end = {name}_trace[length({name}_trace) - 1]',
+                  f'print {name}_end']
+    return ngspice.startup_points(TEMPERATURES, after)
 
 
 def parse_terms(output, expected):
