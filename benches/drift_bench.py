@@ -21,7 +21,7 @@ def sweep(header, netlist, folder, range_select, code):
     """Return the temperatures and vref of one range, each point from its own start-up."""
     points = np.array(ngspice.start_up(header, netlist, folder, f'sweep_range{range_select}',
                                        range_select, code, TEMPERATURES))
-    np.savetxt(folder / f'sweep_range{range_select}.txt', points, fmt='%.6g',
+    np.savetxt(folder / f'sweep_range{range_select}.txt', points, fmt='%.10g',
                header='temperature_c vref_v')
     return points[:, 0], points[:, 1]
 

@@ -49,10 +49,10 @@ block works at the loop's own currents and drain voltages.
 The bench reads every block from the netlist that signoff hands it, through ``tools/netlist.py``,
 which takes both xschem's netlists and Magic's extraction (positional nodes, fixed-width strip
 models, wire capacitors). Nodes with brackets are renamed in the block decks, because ngspice's
-control language reads brackets as indices. The bench was run once outside CI on the extraction of
-the earlier core (one Q1 and eight Q2 units) with the other cells from their schematics, and gave
-an error_mv of 0.053 mV and a delta_vbe_excess_mv of 0.64 mV, the figures of that core's sign-off
-run.
+control language reads brackets as indices. In the sign-off run of this version the bench read
+the core from Magic's extraction of the drawn array, with the other cells from their schematics, and
+gave an error_mv of 0.063, 0.066 and 0.062 mV and a delta_vbe_excess_mv of 0.89, 1.01 and 0.77 mV
+at tt, ss_cold and ff_hot.
 
 Mismatch of the pnps
 --------------------
@@ -91,9 +91,8 @@ expression. The units of a side sit in parallel at one current, so one unit's dr
 the side's term divided by the unit count.
 
 The bench writes one unit's one-sigma change of V_BE for each term into ``pnp_terms.txt`` and prints
-the terms of each parameter added in power (``q1_unit_is_27_uv`` and so on). At tt, schematic
-(``signoff sim signoff/bandgap.toml model --corner tt --schematic --samples 0``), at the loop's
-currents:
+the terms of each parameter added in power (``q1_unit_is_27_uv`` and so on). At tt in the sign-off
+run of this version (extracted core), at the loop's currents:
 
 ====================  ========  ========  ========  ========  ========
 One unit, one sigma   IS        XTI       BF        ISE       VAF
@@ -106,9 +105,10 @@ Q2, 27 °C             -0.43     0.02      0.29      0.17      0
 Q2, 125 °C            -0.58     -0.80     0.24      0.12      0
 ====================  ========  ========  ========  ========  ========
 
-The bench also holds the IS and XTI terms against their analytic form with the card's NF for n. They
-differ by at most 2.9 % of V_T at tt and 3.5 % at ss_cold, because the analytic form leaves out the
-non-ideal base current, whose share of the emitter current moves with V_BE.
+The bench also holds the IS and XTI terms against their analytic form with the card's NF for n. In
+the sign-off run they differ by at most 2.9 % of V_T at tt, 3.5 % at ss_cold and 2.4 % at ff_hot,
+because the analytic form leaves out the non-ideal base current, whose share of the emitter current
+moves with V_BE.
 
 A separate run of 400 single units with the header of signoff's sample 3 at tt, at 66 nA and
 27 °C, gave a V_BE sigma of 53.1 µV with only mm_is drawing and 38.4 µV with only mm_bf drawing
@@ -159,29 +159,30 @@ same sign-off run.
 Predictions at the three corners
 --------------------------------
 
-From ``signoff sim signoff/bandgap.toml model --corner CORNER --schematic --samples 0``, with the
-core from its schematic, because the drawn array does not match the present schematic yet. Each run
-took 2.3 to 2.5 minutes. The kit's mismatch coefficients are the same at every corner, while the
-blocks, and with them the gains from each source to the output, follow the corner.
+From the model bench in the sign-off run of this version, with the core from Magic's extraction of
+the drawn array. Each corner took about 2.7 minutes of wall time there, beside the other benches.
+The kit's mismatch coefficients are the same at every corner, while the blocks, and with them the
+gains from each source to the output, follow the corner.
 
 ==================================  ========  ========  ========  =======
 Figure                              tt        ss_cold   ff_hot    Unit
 ==================================  ========  ========  ========  =======
 error_mv                            0.063     0.066     0.062     mV
-slope_27_ppm                        0.12      2.25      16.94     ppm/°C
-slope_27_sigma_ppm                  4.63      4.58      4.66      ppm/°C
-slope_27_pnp_sigma_ppm              2.59      2.59      2.61      ppm/°C
-slope_27_pnp_is_sigma_ppm           2.59      2.59      2.59      ppm/°C
-slope_27_pnp_beta_sigma_ppm         0.28      0.25      0.32      ppm/°C
+slope_27_ppm                        0.12      2.26      16.95     ppm/°C
+slope_27_sigma_ppm                  4.78      4.73      4.81      ppm/°C
+slope_27_pnp_sigma_ppm              2.60      2.60      2.61      ppm/°C
+slope_27_pnp_is_sigma_ppm           2.59      2.59      2.60      ppm/°C
+slope_27_pnp_beta_sigma_ppm         0.29      0.25      0.33      ppm/°C
 slope_27_pnp_one_draw_sigma_ppm     3.07      3.07      3.08      ppm/°C
 sigma_pnp_mv                        0.19      0.18      0.20      mV
 slope_pnp_ppm                       2.78      2.76      2.82      ppm/°C
-mismatch_drift_over_30_pct          5.2       3.1       26.1      %
+mismatch_drift_over_30_pct          6.15      3.03      26.48     %
 ==================================  ========  ========  ========  =======
 
-The untrimmed slope's sigma is 4.6 ppm/°C, and the pnps' share is 2.6 ppm/°C of it, nearly all
-from the IS and XTI draws. The pnp bench below measures that share on the transistors. Only tt
-matters for the mismatch rows, whose samples are drawn at tt.
+The untrimmed slope's sigma is 4.8 ppm/°C, and the pnps' share is 2.6 ppm/°C of it, nearly all
+from the IS and XTI draws. On the transistors, in the same run, the slope bench measured a sigma of
+4.62 ppm/°C over the 30 mismatch samples at tt, and the pnp bench below measured the pnps' share.
+Only tt matters for the mismatch rows, whose samples are drawn at tt.
 
 The pnp bench
 -------------
@@ -208,8 +209,9 @@ gains. Over the 30 mismatch samples its sigma is the pnps' share of the slope sp
 pnp_slope_spread holds under 4 ppm/°C, so that with the other sources the whole spread can stay
 under 5 ppm/°C.
 
-On the schematic at tt, the nominal run (``signoff sim signoff/bandgap.toml pnp --corner tt
---schematic --samples 0``, 3 s) gave:
+The sign-off run takes the pnp bench on the mismatch samples only. On the schematic at tt, the
+nominal run (``signoff sim signoff/bandgap.toml pnp --corner tt --schematic --samples 0``, 3 s)
+gave:
 
 =====================  ==========
 Figure                 Value
@@ -223,12 +225,14 @@ vbe1_slope_mv_per_c    -2.078
 output_slope_ppm       -0.87
 =====================  ==========
 
-On the 30 mismatch samples (``--samples 30 -j 2``, 40 s) ``output_slope_ppm`` ran from -6.12 to
-4.45 ppm/°C with a sigma of 2.51 ppm/°C, against 2.59 predicted by the model, so the row
-pnp_slope_spread is met. The excess at 27 °C had a sigma of 16 µV. With mm_is switched off in the
-array's deck (a copy of the configuration whose pnp command adds ``--without
+On the 30 mismatch samples at tt of the sign-off run (extracted core) ``output_slope_ppm`` ran from
+-6.12 to 4.45 ppm/°C with a sigma of 2.51 ppm/°C, against 2.60 predicted by the model bench of the
+same run, so the row pnp_slope_spread is met. The excess at 27 °C had a sigma of 16 µV. An earlier
+run of the same 30 samples on the schematic gave the same figures. With mm_is switched off in the
+array's deck (on the schematic, a copy of the configuration whose pnp command adds ``--without
 sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is``, 39 s) the sigma fell to 0.25 ppm/°C, against 0.28
-predicted for the mm_bf terms alone. These runs are outside CI.
+predicted for the mm_bf terms alone (0.29 in the sign-off run). The runs on the schematic are
+outside CI.
 
 ``python3 benches/pnp_bench.py --without SWITCH`` sets one of the kit's mismatch switches to zero in
 the array's deck. It is for runs outside CI and changes the order of the remaining draws, so only

@@ -183,8 +183,11 @@ apart. If the draws were shared as the card reads, the pnps' share would be 3.07
 2.60. The kit gives no mismatch coefficient for the pnp's NF, NE, EG, XTB, TNF1, TNF2, IKF, RE and
 RB, nor for the threshold of the amplifier's nfet_03v3_nvt follower, so the model leaves them out.
 The noise is an estimate from `.noise` of the blocks (amplifier, mirror legs, pnps) and the strips'
-thermal noise through the loop's DC gains. `doc/model.rst` gives the equations and what the model
-leaves out.
+thermal noise through the loop's DC gains. On the 0.600 V range at ff_hot the noise bench reads
+1.73 uV/rtHz against the model's 1.51, and its ratio to the 1.000 V range rises from 0.51 at 10 Hz
+to 0.68 at 10 kHz, where the other corners hold about 0.60. The cause was not found; the optran
+operating point's dependence on the netlist's order (see Benches) is one candidate that was not
+ruled out. `doc/model.rst` gives the equations and what the model leaves out.
 
 The pnp bench at tt without mismatch (`signoff sim signoff/bandgap.toml pnp --corner tt --samples 0`,
 extracted core, outside the sign-off run, since its row runs on the samples) gives dV_BE above
@@ -229,7 +232,7 @@ generators (the resistor and MOS PCells and the fixed pnp cell) by coordinates c
 wires them with no router. It takes every size from `build/layout/core_sizes.tcl`, which
 `tools/layout_sizes.py` reads from the core's netlisted schematic (`build/xschem/bandgap_core.spice`),
 so a change of a strip length or count in the schematic reaches the layout with the next `make`. The
-core measures 1,296 x 1,234 um (1.60 mm2), and `doc/layout.png` shows it.
+core measures 1,296 x 1,233 um (1.60 mm2), and `doc/layout.png` shows it.
 
 | Block | Place | Matching |
 |---|---|---|

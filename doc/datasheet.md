@@ -8,7 +8,7 @@ ADC reference buffer, a 10 pF load with no DC current.
 The PTAT current is set by R0, which the five trim pins adjust in 31 binary steps that average
 3.3 mV at 1.000 V. You trim the part once, at 27 °C on the 1.000 V range, and the same code serves
 both ranges. The CTAT resistors combine two poly kinds with different temperature coefficients. This
-cancels most of the bow of V_BE and keeps the trimmed drift under 30 ppm/°C.
+cancels most of the bow of V_BE and keeps the trimmed drift under 30 ppm/°C at every corner.
 
 ## Block diagram
 
@@ -37,7 +37,10 @@ The amplifier holds the midpoints of the two CTAT resistors equal, so the mirror
 ΔV_BE/R0 plus V_BE/R1 in every leg. The output leg copies that current into a resistor string with
 taps at 1.000 V and 0.600 V, and the range cell connects one tap to `vref` through a transmission
 gate. The start-up cell holds the mirror gate low after power-up until Q1 conducts. Every cell also
-connects to vdd and vss. The core is drawn in Magic and occupies 1,296 x 1,257 µm (1.63 mm²).
+connects to vdd and vss. Q1 and Q2 are 16 and 128 pnp units in one 14 x 14 common-centroid array
+with a ring of 52 dummies. Each unit's V_BE mismatch turns over temperature and leaves a slope that
+no trim at 27 °C removes, and the unit count keeps that slope small. The core is drawn in Magic and
+occupies 1,296 x 1,233 µm (1.60 mm²).
 
 ## Pins
 
@@ -87,42 +90,52 @@ model's predictions, which the section on the model sets beside the transistors'
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Output before trim, 1.000 V range | default code | 995.3 | 999.4 | 999.4 | mV | 970 to 1030, 990 to 1010 at tt | S, extracted core |
-| Output before trim, 0.600 V range | default code | 597.2 | 599.7 | 599.7 | mV | 582 to 618, 594 to 606 at tt | S, extracted core |
-| Output sigma before trim, 1.000 V range | 30 samples at tt, 27 °C | | 2.53 | | mV | at most 15 | S, extracted core |
-| Output sigma before trim, 1.000 V range | tt, 27 °C, kit mismatch coefficients | | 3.01 | | mV | | M |
-| Output at code 0, 1.000 V range | 27 °C | 948.3 | 951.5 | 951.5 | mV | | S, extracted core |
-| Output at code 31, 1.000 V range | 27 °C | 1051.5 | 1054.6 | 1054.6 | mV | | S, extracted core |
-| Step between adjacent codes | 27 °C, 1.000 V range, all 32 codes | 2.65 | | 4.03 | mV | 0.5 to 5.0 | S, extracted core |
-| Error after trim, 1.000 V range | 27 °C, three corners and 30 samples | -1.63 | -0.57 | 1.72 | mV | -2.5 to 2.5 | S, extracted core |
-| Error after trim, 0.600 V range | 27 °C, 1.000 V code, 30 samples | -0.97 | -0.35 | 1.08 | mV | -2.5 to 2.5 | S, extracted core |
-| Drift, 1.000 V range | box, -40 to 125 °C, after trim | 14.2 | 16.1 | 18.7 | ppm/°C | at most 30, 12 at tt (stretch) | S, extracted core |
-| Drift, 0.600 V range | box, -40 to 125 °C, after trim | 14.2 | 16.1 | 18.7 | ppm/°C | at most 30, 12 at tt (stretch) | S, extracted core |
-| Drift, both ranges | box, after trim on the model | 14.3 | 16.0 | 19.0 | ppm/°C | | M |
-| Drift at the crossed corners, both ranges | ss with resistors low, ff with resistors high | 15.0 | | 16.9 | ppm/°C | at most 30 | X, extracted core |
-| Drift, 1.000 V range | 30 samples at tt, after trim | 10.6 | 17.5 (mean) | 35.8 | ppm/°C | at most 30 (out of reach) | S, extracted core |
-| Supply current | 1.8 V, 27 °C, tt, either range | | 11.25 | | µA | at most 18 | S, extracted core |
-| PSRR at 1 kHz | default code | 49.6<br>54.0 | 58.0<br>62.5 | 58.8<br>63.2 | dB | at least 45 | S, extracted core |
-| PSRR at 1 kHz | code 31 | 46.3<br>50.7 | 51.8<br>56.2 | 52.3<br>56.8 | dB | at least 45 | S, extracted core |
-| PSRR at 1 kHz | ff, resistors low, 1.62 V, 125 °C | 52.0<br>56.4 | | | dB | at least 45 | X, extracted core |
-| Phase margin | both ranges | 57.8<br>57.8 | 65.3<br>65.2 | 72.0<br>72.0 | ° | at least 50 | S, extracted core |
-| Phase margin | 30 samples at tt, both ranges | 64.5 | | 71.1 | ° | at least 50 | S, extracted core |
-| Phase margin | strips, both ranges | 68.9<br>68.3 | 72.2<br>72.1 | 72.3<br>72.3 | ° | at least 50 | S, strips |
-| Start-up to 1 % of final | 10 µs supply ramp, time after the ramp's end | 69.8<br>70.4 | 92.9<br>88.0 | 158.9<br>154.5 | µs | at most 200 | S, extracted core |
+| Output before trim, 1.000 V range | default code | 997.4 | 1000.5 | 1000.5 | mV | 970 to 1030, 990 to 1010 at tt | S, extracted core |
+| Output before trim, 0.600 V range | default code | 598.4 | 600.3 | 600.3 | mV | 582 to 618, 594 to 606 at tt | S, extracted core |
+| Output sigma before trim, 1.000 V range | 30 samples at tt, 27 °C | | 2.67 | | mV | at most 15 | S, extracted core |
+| Output sigma before trim, 1.000 V range | tt, 27 °C, kit mismatch coefficients | | 3.12 | | mV | | M |
+| Output at code 0, 1.000 V range | 27 °C | 949.3 | 952.5 | 952.5 | mV | | S, extracted core |
+| Output at code 31, 1.000 V range | 27 °C | 1051.2 | 1054.5 | 1054.5 | mV | | S, extracted core |
+| Step between adjacent codes | 27 °C, 1.000 V range, all 32 codes | 2.67 | | 3.91 | mV | 0.5 to 5.0 | S, extracted core |
+| Error after trim, 1.000 V range | 27 °C, three corners and 30 samples | -1.69 | 0.54 | 1.62 | mV | -2.5 to 2.5 | S, extracted core |
+| Error after trim, 0.600 V range | 27 °C, 1.000 V code, 30 samples | -1.01 | 0.32 | 0.93 | mV | -2.5 to 2.5 | S, extracted core |
+| Drift, 1.000 V range | box, -40 to 125 °C, after trim | 12.6 | 13.0 | 24.5 | ppm/°C | at most 30, 12 at tt (stretch) | S, extracted core |
+| Drift, 0.600 V range | box, -40 to 125 °C, after trim | 12.7 | 13.1 | 24.4 | ppm/°C | at most 30, 12 at tt (stretch) | S, extracted core |
+| Drift, both ranges | box, after trim on the model | 12.5 | 12.7 | 24.4 | ppm/°C | | M |
+| Drift at the crossed corners | ss with resistors low, ff with resistors high | 8.8<br>8.9 | | 16.9<br>16.9 | ppm/°C | at most 30 | X, extracted core |
+| Drift, 1.000 V range | 30 samples at tt, after trim | 8.9 | 15.9 (mean) | 32.2 | ppm/°C | at most 30 (out of reach) | S, extracted core |
+| Slope at 27 °C before trim, sigma | default code, 1.000 V range, 30 samples at tt | | 4.62 | | ppm/°C | at most 5 | S, extracted core |
+| Slope at 27 °C before trim, sigma | tt, kit mismatch coefficients | | 4.78 | | ppm/°C | | M |
+| Slope at 27 °C from the pnp array alone, sigma | through the core's gains, 30 samples at tt | | 2.51 | | ppm/°C | at most 4 | S, extracted core |
+| Slope at 27 °C from the pnp array alone, sigma | tt, kit mismatch coefficients | | 2.60 | | ppm/°C | | M |
+| Supply current | 1.8 V, 27 °C, tt, either range | | 11.32 | | µA | at most 18 | S, extracted core |
+| PSRR at 1 kHz | default code | 48.4<br>52.8 | 57.3<br>61.8 | 57.7<br>62.1 | dB | at least 45 | S, extracted core |
+| PSRR at 1 kHz | code 31 | 46.5<br>50.9 | 52.1<br>56.4 | 52.1<br>56.4 | dB | at least 45 | S, extracted core |
+| PSRR at 1 kHz | ff, resistors low, 1.62 V, 125 °C | 50.9<br>55.4 | | | dB | at least 45 | X, extracted core |
+| Phase margin | both ranges | 80.6<br>80.5 | 80.6<br>80.5 | 88.0<br>84.2 | ° | at least 50 | S, extracted core |
+| Phase margin | 30 samples at tt, both ranges | 75.9 | | 88.1 | ° | at least 50 | S, extracted core |
+| Phase margin | strips, both ranges | 79.4<br>79.8 | 79.4<br>81.7 | 86.9<br>88.0 | ° | at least 50 | S, strips |
+| Start-up to 1 % of final | 10 µs supply ramp, time after the ramp's end | 74.8<br>71.3 | 89.6<br>84.8 | 155.5<br>152.1 | µs | at most 200 | S, extracted core |
 | Start-up to 1 % of final | 1 ms supply ramp | 0 | 0 | 0 | µs | at most 200 | S, extracted core |
-| Start-up to 1 % of final | 30 samples at tt, both ramps and ranges | 0 | | 97.6 | µs | at most 200 | S, extracted core |
-| Output noise density at 1 kHz | default code | 2.25<br>1.35 | 2.33<br>1.41 | 2.46<br>1.50 | µV/√Hz | at most 1.0 (stretch) | S, extracted core |
-| Output noise density at 1 kHz | default code, estimated from .noise of the blocks | 2.29<br>1.37 | 2.37<br>1.42 | 2.50<br>1.50 | µV/√Hz | | M |
-| Untrimmed output, model against transistors | -40, 27 and 125 °C, both ranges | | 0.053 | 0.070 | mV | at most 1.5 | M and S |
+| Start-up to 1 % of final | 30 samples at tt, both ramps and ranges | 0 | | 93.3 | µs | at most 200 | S, extracted core |
+| Output noise density at 1 kHz | default code | 2.27<br>1.37 | 2.38<br>1.42 | 2.62<br>1.73 | µV/√Hz | at most 1.0 (stretch) | S, extracted core |
+| Output noise density at 1 kHz | default code, estimated from .noise of the blocks | 2.24<br>1.34 | 2.32<br>1.39 | 2.52<br>1.51 | µV/√Hz | | M |
+| Untrimmed output, model against transistors | -40, 27 and 125 °C, both ranges | | 0.063 | 0.066 | mV | at most 1.5 | M and S |
 
 The trim at tt chooses the default code, so the typical errors after trim are those of the
-untrimmed output at tt. The trims at ss_cold and ff_hot choose code 17 and leave 0.97 mV and
--0.47 mV. A start-up time of 0 means that the output was inside its final 1 % band when the 1 ms
-ramp ended.
+untrimmed output at tt. The trim at ss_cold chooses the default code as well and leaves -0.56 mV,
+and the trim at ff_hot chooses code 17 and leaves 0.49 mV. A start-up time of 0 means that the
+output was inside its final 1 % band when the 1 ms ramp ended.
 
-Note that vref overshoots during start-up. In run S it peaked at 1.52 V on the 1.000 V range and at
-0.90 V on the 0.600 V range after a 10 µs ramp at tt, and at 1.17 V after a 1 ms ramp at ss_cold. A
-circuit on vref must withstand these levels at power-up.
+The slope at 27 °C before trim differs from part to part by 4.62 ppm/°C sigma, and the pnp array
+alone accounts for 2.51 ppm/°C of it. The trim sets only the output at 27 °C, so a part trimmed once
+keeps this slope, on top of the slope that the PTAT trim adds when it corrects an error that is not
+PTAT-shaped.
+
+Note that vref overshoots during start-up. In run S it peaked at 1.51 V on the 1.000 V range and at
+0.90 V on the 0.600 V range after a 10 µs ramp at tt, at 1.56 V on the 1.000 V range on the worst of
+the 30 samples at tt, and at 1.14 V after a 1 ms ramp at ss_cold. A circuit on vref must withstand
+these levels at power-up.
 
 ## Trim procedure
 
@@ -149,8 +162,8 @@ $ python3 -m bandgap.trim trim_curve.txt
 read 32 codes from trim_curve.txt
 code = 16
 trim4..trim0 = 10000
-vref_v = 0.999430
-error_mv = -0.570
+vref_v = 1.000542
+error_mv = +0.542
 ```
 
 The command exits with status 1 and names the file and line when a line is not a code from 0 to 31
@@ -205,33 +218,41 @@ The drawn core.
 ## Model against transistors
 
 A Python model of errors and noise predicts the output from block runs of the same netlist at each
-corner: Q1 against the eight Q2 units, every resistor strip, R0 with its trim switches, the mirror
-with its drains at the loop's voltages and the amplifier at the loop's gate voltage. It solves the
-loop's equations, VREF = m_out I_A R_out with I_A = I_Q1 + V_BE1 / R1A and leg B's current set by
-dV_BE across R0, with the amplifier's offset at the taps. The model bench runs it at every corner of
-run S and starts the whole reference up beside it. The mismatch predictions use the kit's mismatch
-coefficients at tt.
+corner: Q1's 16 units against Q2's 128 units, every resistor strip, R0 with its trim switches, the
+mirror with its drains at the loop's voltages and the amplifier at the loop's gate voltage. It takes
+each drawn term of the kit's pnp mismatch per unit. It solves the loop's equations,
+VREF = m_out I_A R_out with I_A = I_Q1 + V_BE1 / R1A and leg B's current set by dV_BE across R0,
+with the amplifier's offset at the taps. The model bench runs it at every corner of run S and starts
+the whole reference up beside it. The mismatch predictions use the kit's mismatch coefficients at
+tt.
 
 | Quantity | Corner | Model | Transistors |
 |---|---|---|---|
-| Untrimmed output, largest difference at -40, 27 and 125 °C, both ranges (mV) | tt / ss_cold / ff_hot | 0.053 / 0.044 / 0.070 | |
-| dV_BE above V_T ln 8 at 27 °C (mV) | tt / ss_cold / ff_hot | 0.64 / 0.67 / 0.62 | |
-| Amplifier offset at the taps (µV) | tt / ss_cold / ff_hot | 117 / 86 / 206 | |
-| Trim step at the default code, 27 °C (mV) | tt / ss_cold / ff_hot | 3.31 / 3.28 / 3.32 | 3.28 / 3.25 / 3.29 |
-| Trim code | tt / ss_cold / ff_hot | 16 / 17 / 17 | 16 / 17 / 17 |
-| Drift after trim, both ranges (ppm/°C) | tt / ss_cold / ff_hot | 16.0 / 14.3 / 19.0 | 16.1 / 14.2 / 18.7 |
-| Noise at 1 kHz, 1.000 V range (µV/√Hz) | tt / ss_cold / ff_hot | 2.37 / 2.29 / 2.50 | 2.33 / 2.25 / 2.46 |
-| Noise at 1 kHz, 0.600 V range (µV/√Hz) | tt / ss_cold / ff_hot | 1.42 / 1.37 / 1.50 | 1.41 / 1.35 / 1.50 |
-| Spread before trim, sigma (mV) | tt | 3.01 | 2.53 over 30 samples |
-| Flat, CTAT-shaped and PTAT-shaped parts of the spread, sigma (mV) | tt | 2.41, 1.23, 0.39 | |
-| Slope after trim that each part leaves, sigma (ppm/°C) | tt | 8.0, 7.5, 0 | |
-| Drift after trim under mismatch, mean (ppm/°C) | tt | 17.8 over 4000 draws | 17.5 over 30 samples |
-| Parts above 30 ppm/°C after trim | tt | 3.4 % | 2 of 30 |
+| Untrimmed output, largest difference at -40, 27 and 125 °C, both ranges (mV) | tt / ss_cold / ff_hot | 0.063 / 0.066 / 0.062 | |
+| dV_BE above V_T ln 8 at 27 °C (mV) | tt / ss_cold / ff_hot | 0.89 / 1.01 / 0.77 | |
+| Amplifier offset at the taps (µV) | tt / ss_cold / ff_hot | 112 / 82 / 229 | |
+| Trim step at the default code, 27 °C (mV) | tt / ss_cold / ff_hot | 3.27 / 3.24 / 3.27 | 3.23 / 3.21 / 3.24 |
+| Trim code | tt / ss_cold / ff_hot | 16 / 16 / 17 | 16 / 16 / 17 |
+| Drift after trim, 1.000 V range (ppm/°C) | tt / ss_cold / ff_hot | 12.65 / 12.45 / 24.42 | 13.05 / 12.64 / 24.45 |
+| Drift after trim, 0.600 V range (ppm/°C) | tt / ss_cold / ff_hot | 12.65 / 12.45 / 24.42 | 13.06 / 12.66 / 24.44 |
+| Noise at 1 kHz, 1.000 V range (µV/√Hz) | tt / ss_cold / ff_hot | 2.32 / 2.24 / 2.52 | 2.38 / 2.27 / 2.62 |
+| Noise at 1 kHz, 0.600 V range (µV/√Hz) | tt / ss_cold / ff_hot | 1.39 / 1.34 / 1.51 | 1.42 / 1.37 / 1.73 |
+| Slope at 27 °C before trim, default code (ppm/°C) | tt / ss_cold / ff_hot | 0.12 / 2.26 / 16.95 | |
+| Slope at 27 °C before trim, sigma (ppm/°C) | tt | 4.78 | 4.62 over 30 samples (slope bench) |
+| Slope at 27 °C from the pnps alone, sigma (ppm/°C) | tt | 2.60 | 2.51 over 30 samples (pnp bench) |
+| Spread before trim, sigma (mV) | tt | 3.12 | 2.67 over 30 samples |
+| Flat, CTAT-shaped and PTAT-shaped parts of the spread, sigma (mV) | tt | 2.24, 1.32, 0.51 | |
+| pnp part of the spread, sigma (mV) | tt | 0.19 | |
+| Slope after trim that each part leaves, flat, CTAT-shaped, PTAT-shaped and pnp, sigma (ppm/°C) | tt | 7.4, 8.9, 0, 2.8 | |
+| Drift after trim under mismatch, mean (ppm/°C) | tt | 17.3 over 4000 draws | 15.9 over 30 samples |
+| Parts above 30 ppm/°C after trim | tt | 6.15 % of 4000 draws | 1 of 30 samples (3.3 %) |
 
 The model's noise is an estimate from `.noise` of the blocks (the amplifier referred to its input,
 each mirror leg and the pnps' V_BE) and the strips' thermal noise, taken through the loop's gains at
-DC. A 30-sample sigma carries about 13 % of statistical error, so the spread before trim agrees
-within that.
+DC. A 30-sample sigma carries about 13 % of statistical error, so the spread before trim, 14 % below
+the model, agrees within about that, and the two slope spreads within 4 %. At ff_hot the noise of
+the 0.600 V range is 14 % above the model and 0.66 times that of the 1.000 V range at 1 kHz, against
+0.60 at the other corners, and the model does not account for that difference.
 
 ## Open items
 
@@ -239,8 +260,10 @@ These items of the project's pending list are still open.
 
 | Item | Best figure | Limit | Reason |
 |---|---|---|---|
-| Drift on the 30 samples at tt, 1.000 V range | 35.8 ppm/°C worst (sample 14), 2 of 30 samples above the limit | at most 30 ppm/°C | Out of reach with this core's area after three recorded attempts. The one-point PTAT trim turns any error that is not PTAT-shaped into slope. The model puts the flat part of the untrimmed spread at 2.4 mV sigma and the CTAT-shaped part (R1's halves) at 1.2 mV, which leave 8.0 and 7.5 ppm/°C of slope sigma, around a typical slope centred at -10 ppm/°C so that the process combinations stay under 20 ppm/°C. It expects 3.4 % of parts above 30 ppm/°C. |
-| Core netlist with the generic strips' capacitance | phase margin 68.3° worst on that netlist | at least 50° | signoff does not accept the project's netlist, which adds each generic strip's substrate capacitance, as the core's extraction, because its LVS counts the added capacitors as devices. Every row runs on Magic's extraction, and the strips row of the phase margin stands in. |
+| Drift on the 30 samples at tt, 1.000 V range | 32.2 ppm/°C worst (sample 7), 1 of 30 samples above the limit | at most 30 ppm/°C | Out of reach with this core's area after four recorded attempts. With the pnp array the slope at 27 °C before trim spreads by 4.62 ppm/°C sigma, and what is left comes from the one-point PTAT trim, which turns any error that is not PTAT-shaped into slope. The model puts the flat part of the untrimmed spread at 2.24 mV sigma and the CTAT-shaped part (R1's halves) at 1.32 mV, which leave 7.4 and 8.9 ppm/°C of slope sigma after the trim, against 2.8 ppm/°C from the pnps. The typical slope is centred so that ff_hot stays under 30 ppm/°C (24.5 ppm/°C in run S). The model expects 6.15 % of parts above 30 ppm/°C. |
+| Core netlist with the generic strips' capacitance | phase margin 79.4° worst on that netlist | at least 50° | signoff does not accept the project's netlist, which adds each generic strip's substrate capacitance, as the core's extraction, because its LVS counts the added capacitors as devices. Every row runs on Magic's extraction, and the strips row of the phase margin stands in. |
+| pnp count in the core's LVS | 129 Q2 units drawn against 128 match, in a run of the core's configuration on a copy with a corner dummy joined to Q2's emitter net | an exact count | signoff's LVS takes a pnp count within 1 % of the schematic's as equal, so such a dummy goes unnoticed by the LVS. The build counts the units of each emitter net in every extraction of the core against the schematic and fails on a difference, and a unit test checks that this count catches such a dummy. |
 
-Two stretch goals are missed, and they gate nothing. The drift at tt is 16.1 ppm/°C against
-12 ppm/°C, and the output noise at 1 kHz is 2.46 µV/√Hz worst against 1.0 µV/√Hz.
+Two stretch goals are missed, and they gate nothing. The drift at tt is 13.0 ppm/°C on the 1.000 V
+range and 13.1 ppm/°C on the 0.600 V range against 12 ppm/°C, and the output noise at 1 kHz is
+2.62 µV/√Hz worst against 1.0 µV/√Hz.
