@@ -127,14 +127,30 @@ negative and the res-low combinations positive.
      - 15.0
      - 35.8, 2 of 30 over 30
      - 206,000 um2
+   * - 0.25, 1.46 um, pnp array of 16 and 128 units
+     - -9
+     - 13.0
+     - 12.6
+     - 24.5
+     - 16.9
+     - 8.8
+     - 32.2, 1 of 30 over 30
+     - 206,000 um2
 
 The first two rows were run on the schematic with the first amplifier, before the matched one, and
-are only compared among themselves. The last row is the sign-off run of this version, on the
-extracted core. A lower share spreads the five combinations less but bows more, so the worst box at
+are only compared among themselves. The third row is the sign-off run of the one-and-eight-unit
+core, and the last row the sign-off run of this version, both on the extracted core. The tt slope
+is that of a straight line fitted to the trimmed sweep. A lower share spreads the five combinations less but bows more, so the worst box at
 the best centring comes out near 20 ppm/C for every share tried. The 0.25 share was kept because its
 spread is smallest (about 25 ppm/C from tt to ff_hot against 37 at 0.4), which lets the tt slope sit
 near -10 ppm/C, the value that the mismatch row prefers, while the worst corner stays under 20 ppm/C.
 Centring at -1 ppm/C put ff_hot at 31.5 ppm/C when its trim code fell 1.4 mV high, so it was not used.
+
+The pnp array kept the CTAT gain at that centring, but it moves the corners against tt: at a
+quadratic slope at 27 C of -1.6 ppm/C at tt, ss_cold sits at +1.2 and ff_hot at +24.3 (the
+one-and-eight-unit core: -2.2, +13.0 and +21.5, drift bench on the schematic). ff_hot is therefore
+the worst corner at 24.5 ppm/C, and a higher centring, which the mismatch samples would prefer,
+would take it toward the limit.
 
 The trim step is 3.2 mV at the default code and half a step of PTAT error leaves up to 5.3 ppm/C,
 which is why a corner's figure moves by a few ppm/C with its trim code.
