@@ -18,7 +18,7 @@ Every block is on transistors, and the core is drawn in Magic, checked for DRC a
 from its extraction in every row. A Python model of errors and noise (`bandgap/model.py`) predicts
 the output from block runs of the same circuit and is held to the transistors at every corner. The
 datasheet is `doc/datasheet.md`. One row of the project's own, the drift of every mismatch sample,
-is out of reach with this core's area (see Results).
+is out of reach with the one-point PTAT trim at this core's area (see Results).
 
 ## Block diagram
 
@@ -217,13 +217,25 @@ mismatch sample and holds each figure to the specification. Its last line is the
 | `make plots` | draws the datasheet's curves from the last sign-off run (`PLOT_RUN=FOLDER` for another out folder) and the layout picture |
 | `python3 tools/sensitivity.py` | runs the mismatch sensitivity of the untrimmed output (about 70 s), outside CI |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. On a clean clone on eight
-cores the whole of `.ci/run` took 18.7 minutes: `signoff run` took 16 minutes for
-`signoff/bandgap.toml` (most of it the drift bench on the 30 mismatch samples), 2.1 minutes for
-`signoff/bandgap_crossings.toml` and about 30 s for `signoff/bandgap_core.toml`. The run used 123
-CPU-minutes, so a two-core machine needs about an hour; that was not measured on this version (an
-earlier one, without the trim_curve and model benches, took 51 minutes for `signoff/bandgap.toml` at
-`-j 2`). `make layout` takes about 6 s, of which Magic draws for 1 s and the extraction takes 5 s.
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. `make check` prints
+the wall and CPU time of each configuration's `signoff run`. Both runs below are of `.ci/run` on a
+clean clone with shared/ beside it and an empty HOME, and both exited 0 with the same figures in
+every row.
+
+| Configuration | 8 cores, wall | 8 cores, CPU | 2 cores, wall | 2 cores, CPU |
+|---|---|---|---|---|
+| `signoff/bandgap.toml` | 17.9 min | 132.4 min | 67.6 min | 133.2 min |
+| `signoff/bandgap_core.toml` | 0.4 min | 0.9 min | 0.5 min | 0.8 min |
+| `signoff/bandgap_crossings.toml` | 3.0 min | 5.8 min | 3.0 min | 5.9 min |
+| the whole of `.ci/run` | 21.7 min | 139.6 min | 71.5 min | 140.2 min |
+
+The two-core run was made under `taskset -c 0,1` on the commit before the last two code changes,
+which only move shared code (the start-up points and the fits' input checks) and the precision of
+the drift sweep files. Most of the time is the drift bench on the 30 mismatch samples, which sweeps
+only the 1.000 V range on a sample, since that is the one range the mismatch row judges. On eight
+cores the run of `signoff/bandgap.toml` ends with the trim_curve bench alone, whose 32 codes run in
+one job a corner, while the other cores idle. `make layout` takes about
+11 s, of which Magic draws for 2 s and the extraction takes 8 s.
 
 ## Layout
 
