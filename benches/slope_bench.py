@@ -6,11 +6,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'tools'))
 
 import numpy as np
 
 from bandgap import ngspice
 from bandgap.drift import slope_at
+from netlist import NetlistError, read_cells  # noqa: E402
 
 TEMPERATURES = (-40, 0, 27, 75, 125)
 TRACED = {-40: 'm40', 27: '27', 125: '125'}
@@ -39,18 +41,19 @@ INNER = re.compile(rf'v\({re.escape(CORE)}\.(\w+)\)')
 
 
 def core_nets(netlist):
-    """Return the words of the core's subcircuit in the netlist that signoff hands the bench."""
-    words = set()
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == ['.subckt', 'bandgap_core']:
-            inside = True
-        elif inside and fields[:1] == ['.ends']:
-            return words
-        if inside:
-            words.update(fields)
-    raise ngspice.SimulationError(f'{netlist} holds no complete bandgap_core')
+    """Return the nets of the core in the netlist that signoff hands the bench."""
+    try:
+        core = read_cells(netlist).get('bandgap_core')
+    except NetlistError as error:
+        raise ngspice.SimulationError(f'{netlist} holds no complete bandgap_core: {error}') from None
+    if core is None:
+        raise ngspice.SimulationError(f'{netlist} holds no complete bandgap_core')
+    nets = set(core.ports)
+    for device in core.devices:
+        nets.update(device.nodes)
+    for _, plus, minus, _ in core.capacitors:
+        nets.update((plus, minus))
+    return nets
 
 
 def reachable_terms(netlist):
@@ -147,5 +150,5 @@ def main():
 if __name__ == '__main__':
     try:
         main()
-    except (ngspice.SimulationError, ValueError) as failure:
+    except (ngspice.SimulationError, FileNotFoundError, ValueError) as failure:
         sys.exit(f'slope bench: {failure}')
