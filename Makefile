@@ -46,7 +46,7 @@ $(LAYOUT): layout/bandgap_core.tcl build/layout/core_sizes.tcl
 # Magic's extraction, and the project's netlist with the generic strips' capacitance
 # signoff's LVS takes a pnp count within 1 % as equal, so the units of each
 # emitter net are counted against the schematic after every extraction
-build/extracted/bandgap_core.spice: $(LAYOUT) build/xschem/bandgap_core.spice tools/pnp_count.py
+build/extracted/bandgap_core.spice: $(LAYOUT) build/xschem/bandgap_core.spice tools/pnp_count.py tools/netlist.py
 	signoff extract signoff/bandgap_core.toml bandgap_core
 	$(PYTHON) tools/pnp_count.py $@ build/xschem/bandgap_core.spice || (rm -f $@ && false)
 

@@ -1,23 +1,27 @@
 #!/usr/bin/env python3
 """pnp units per emitter net, drawn against schematic"""
 
-import re
 import sys
 from collections import Counter
 from pathlib import Path
 
-PNP = re.compile(r'^\s*[Xx]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pnp_\S+)', re.IGNORECASE)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from netlist import NetlistError, read_cells  # noqa: E402
 
 
 def units(path):
     """Return {(model, collector, base, emitter): count} over every pnp instance in a netlist."""
-    text = Path(path).read_text().replace('\n+', ' ')
+    try:
+        cells = read_cells(path)
+    except (NetlistError, FileNotFoundError) as error:
+        raise SystemExit(f'error: {error}') from None
     counts = Counter()
-    for line in text.splitlines():
-        match = PNP.match(line)
-        if match:
-            collector, base, emitter, model = match.groups()
-            counts[(model.lower(), collector, base, emitter)] += 1
+    for cell in cells.values():
+        for device in cell.devices:
+            if device.model.lower().startswith('pnp'):
+                nets = device.nets
+                counts[(f'sky130_fd_pr__{device.model.lower()}', nets['collector'], nets['base'],
+                        nets['emitter'])] += 1
     if not counts:
         raise SystemExit(f'error: no pnp instance in {path}')
     return counts
