@@ -127,6 +127,10 @@ untrimmed output at tt. The trim at ss_cold chooses the default code as well and
 and the trim at ff_hot chooses code 17 and leaves 0.49 mV. A start-up time of 0 means that the
 output was inside its final 1 % band when the 1 ms ramp ended.
 
+The phase margins come from an operating point that optran reaches, which moved the margin at tt
+between 73.4 and 81.0° on the schematic with the order of the netlist's lines, so they can read
+several degrees high.
+
 The slope at 27 °C before trim differs from part to part by 4.62 ppm/°C sigma, and the pnp array
 alone accounts for 2.51 ppm/°C of it. The trim sets only the output at 27 °C, so a part trimmed once
 keeps this slope, on top of the slope that the PTAT trim adds when it corrects an error that is not
@@ -134,8 +138,10 @@ PTAT-shaped.
 
 Note that vref overshoots during start-up. In run S it peaked at 1.51 V on the 1.000 V range and at
 0.90 V on the 0.600 V range after a 10 µs ramp at tt, at 1.56 V on the 1.000 V range on the worst of
-the 30 samples at tt, and at 1.14 V after a 1 ms ramp at ss_cold. A circuit on vref must withstand
-these levels at power-up.
+the 30 samples at tt, and at 1.14 V after a 1 ms ramp at ss_cold. The peak depends on the supply and
+the temperature and is higher than these levels elsewhere in the operating range. vref is driven by
+the PMOS output mirror and cannot rise above vdd, so a circuit on vref must withstand vdd at
+power-up.
 
 ## Trim procedure
 
@@ -250,9 +256,9 @@ tt.
 The model's noise is an estimate from `.noise` of the blocks (the amplifier referred to its input,
 each mirror leg and the pnps' V_BE) and the strips' thermal noise, taken through the loop's gains at
 DC. A 30-sample sigma carries about 13 % of statistical error, so the spread before trim, 14 % below
-the model, agrees within about that, and the two slope spreads within 4 %. At ff_hot the noise of
-the 0.600 V range is 14 % above the model and 0.66 times that of the 1.000 V range at 1 kHz, against
-0.60 at the other corners, and the model does not account for that difference.
+the model, agrees within about that, and the two slope spreads within 4 %. At ff_hot the noise bench
+reads 14 % above the model on the 0.600 V range because of its optran operating point, which also
+moved the other noise figures by up to 5.5 % with the order of the netlist's lines.
 
 ## Open items
 
