@@ -139,9 +139,9 @@ PTAT-shaped.
 Note that vref overshoots during start-up. In run S it peaked at 1.51 V on the 1.000 V range and at
 0.90 V on the 0.600 V range after a 10 µs ramp at tt, at 1.56 V on the 1.000 V range on the worst of
 the 30 samples at tt, and at 1.14 V after a 1 ms ramp at ss_cold. The peak depends on the supply and
-the temperature and is higher than these levels elsewhere in the operating range. vref is driven by
-the PMOS output mirror and cannot rise above vdd, so a circuit on vref must withstand vdd at
-power-up.
+the temperature and is higher than these levels elsewhere in the operating range. vref is taken from
+the output string, which the PMOS output mirror feeds from vdd, so it cannot rise above vdd, and a
+circuit on vref must withstand vdd at power-up.
 
 ## Trim procedure
 
@@ -258,7 +258,7 @@ each mirror leg and the pnps' V_BE) and the strips' thermal noise, taken through
 DC. A 30-sample sigma carries about 13 % of statistical error, so the spread before trim, 14 % below
 the model, agrees within about that, and the two slope spreads within 4 %. At ff_hot the noise bench
 reads 14 % above the model on the 0.600 V range because of its optran operating point, which also
-moved the other noise figures by up to 5.5 % with the order of the netlist's lines.
+moved the other noise figures by up to 5.5 % on the schematic with the order of the netlist's lines.
 
 ## Open items
 
